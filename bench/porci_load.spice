@@ -1,0 +1,38 @@
+* ==============================================================================
+* porci_load.spice   Bench load, Vt-referenced reference with step switch
+* ==============================================================================
+* The monitored block for every bench. Its current is about 2 Vgs(M1) / R, so
+* it follows the corner, and each bench trims R through the global parameter
+* lload (resistor length in metres) to reach iload.
+
+.subckt porci_load VMON VSS STEP
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Long NMOS keep Vgs near 0.3 V so the two-Vgs stack works from VMON at
+* 0.93 V (ss, 1.08 V, 150 mV header drop).
+XM1   B    A    VSS   VSS  sg13_lv_nmos w=20u  l=2u  ng=2   ; Vgs sets the current across R
+XM2   C    B    A     VSS  sg13_lv_nmos w=20u  l=2u  ng=2   ; holds R at Vgs of M1
+XR1   A    VSS  VSS        rhigh        w=1u   l={lload} b=0  ; trimmed by the bench
+XM3   C    C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; mirror diode, wide for headroom at 25 uA
+XM4   B    C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; feeds M1 the same current as R
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* M7 copies the mirror current into RUN, so RUN sits near VMON while the
+* reference runs. In the zero-current state the long NMOS holds RUN low and MST
+* feeds B until the mirror conducts.
+XM7   RUN  C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; equal to M3, beats the pull-down
+XMSDa RUN  VMON N7    VSS  sg13_lv_nmos w=0.5u l=40u ng=1   ; weak pull-down, two in series
+XMSDb N7   VMON VSS   VSS  sg13_lv_nmos w=0.5u l=40u ng=1
+XMST  B    RUN  VMON  VMON sg13_lv_pmos w=0.5u l=4u  ng=1   ; start-up feed into B
+
+* ------------------------------------------------------------------------------
+* Step load
+* ------------------------------------------------------------------------------
+XM5   D    A    VSS   VSS  sg13_lv_nmos w=8u   l=2u  ng=1   ; 0.4 of M1, 20% of IDDQ
+XM6   VMON STEP D     VSS  sg13_lv_nmos w=4u   l=0.13u ng=1 ; step switch
+
+.ends porci_load

@@ -1,0 +1,58 @@
+* ==============================================================================
+* porci_trim.inc   Bench load trim to the requested iload
+* ==============================================================================
+* Included by every bench that names iload, before its own .control section.
+* The bench defines the parameters lload and vth.
+* The load's current follows Vt and R over the corners, so lload is searched on
+* short power-up transients by a clamped secant on log(current) against
+* log(length). The bench's own run then measures IDDQ again and prints no
+* figure when it is more than 3% from iload.
+
+.csparam itarget = {iload}
+
+.control
+set num_threads=1
+
+* oscillator idle during the search, which runs ten times faster
+alterparam vth = 1.0
+let ltrim = 3.4e-10/itarget
+let lprev = 0
+let rprev = 0
+let lbest = ltrim
+let ebest = 1
+let pass  = 0
+while pass lt 10
+  alterparam lload = $&ltrim
+  reset
+  tran 20n 5u
+  meas tran iddq avg i(vload) from=4u to=5u
+  let ratio = iddq/itarget
+  echo trim pass $&pass lload $&ltrim ratio $&ratio
+  if abs(ratio - 1) lt ebest
+    let lbest = ltrim
+    let ebest = abs(ratio - 1)
+  end
+  if ebest lt 0.004
+    break
+  end
+
+  * slope of log(current) against log(length), clamped
+  let slope = 0.85
+  if pass gt 0
+    let slope = -ln(ratio/rprev)/ln(ltrim/lprev)
+    if slope lt 0.3
+      let slope = 0.3
+    end
+    if slope gt 1.5
+      let slope = 1.5
+    end
+  end
+
+  let lprev = ltrim
+  let rprev = ratio
+  let ltrim = ltrim*ratio^(1/slope)
+  let pass  = pass + 1
+end
+alterparam lload = $&lbest
+reset
+.endc

@@ -1,0 +1,28 @@
+# ==============================================================================
+# __init__.py   Porci measurement package
+# ==============================================================================
+
+from .measure import (
+    count_edges,
+    crossings,
+    endpoint_nonlinearity_pct,
+    fit_transfer,
+    frequency,
+    settling_time,
+    settling_two_steps,
+)
+from .raw import RawFileError, RawPlot, read_raw, read_raw_plots
+
+__all__ = [
+    "RawFileError",
+    "RawPlot",
+    "count_edges",
+    "crossings",
+    "endpoint_nonlinearity_pct",
+    "fit_transfer",
+    "frequency",
+    "read_raw",
+    "read_raw_plots",
+    "settling_time",
+    "settling_two_steps",
+]

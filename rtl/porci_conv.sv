@@ -1,0 +1,168 @@
+// =============================================================================
+// porci_conv.sv   Oscillator period counter, window and flag
+// =============================================================================
+
+// -----------------------------------------------------------------------------
+// Clock-domain crossings
+// -----------------------------------------------------------------------------
+//   CDC-GRAY   osc_gray[11:0]   OSC -> clk    two-flop synchroniser, Gray coded
+//   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it
+//   CDC-RST    rst_n            pin -> clk    async assert, two-flop synchronised release
+//   CDC-ORST   rst_n            pin -> OSC    async assert and release, no synchroniser
+//   STATIC     limit, short_win pin -> clk    held steady by the tester during a conversion
+
+`timescale 1ns/1ps
+
+module porci_conv (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       short_win,
+    input  logic       osc,
+    input  logic [9:0] limit,
+    output logic [9:0] code,
+    output logic       flag,
+    output logic       done
+);
+
+    // -------------------------------------------------------------------------
+    // Parameters
+    // -------------------------------------------------------------------------
+    localparam int         COUNT_BITS   = 12;
+    localparam int         WINDOW_LONG  = 1024;
+    localparam int         WINDOW_SHORT = 64;
+    localparam logic [9:0] CODE_MAX     = 10'd1023;
+
+    // -------------------------------------------------------------------------
+    // Gray code helpers
+    // -------------------------------------------------------------------------
+    function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
+        logic [COUNT_BITS-1:0] binary;
+        binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
+        for (int i = COUNT_BITS - 2; i >= 0; i--)
+            binary[i] = binary[i+1] ^ gray[i];
+        return binary;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // OSC domain: Gray counter
+    // -------------------------------------------------------------------------
+    // CDC-ORST: the reset is released straight from rst_n. The first OSC edge
+    // after reset moves bit 0 alone, so an edge close to the release leaves
+    // 0 or 1 and never a wrong count.
+    logic [COUNT_BITS-1:0] osc_gray;
+    logic [COUNT_BITS-1:0] osc_binary_next;
+
+    assign osc_binary_next = gray_to_binary(osc_gray) + 1'b1;
+
+    always_ff @(posedge osc or negedge rst_n) begin
+        if (!rst_n) osc_gray <= '0;
+        else        osc_gray <= osc_binary_next ^ (osc_binary_next >> 1);
+    end
+
+    // -------------------------------------------------------------------------
+    // clk domain: reset synchroniser (CDC-RST)
+    // -------------------------------------------------------------------------
+    (* async_reg = "true" *) logic [1:0] sync_rst;
+    logic rst_clk_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sync_rst <= 2'b00;
+        else        sync_rst <= {sync_rst[0], 1'b1};
+    end
+
+    assign rst_clk_n = sync_rst[1];
+
+    // -------------------------------------------------------------------------
+    // clk domain: input synchronisers (CDC-GRAY, CDC-START)
+    // -------------------------------------------------------------------------
+    (* async_reg = "true" *) logic [COUNT_BITS-1:0] sync_gray_meta;
+    (* async_reg = "true" *) logic [COUNT_BITS-1:0] sync_gray;
+    (* async_reg = "true" *) logic [1:0]            sync_start;
+
+    always_ff @(posedge clk or negedge rst_clk_n) begin
+        if (!rst_clk_n) begin
+            sync_gray_meta <= '0;
+            sync_gray      <= '0;
+            sync_start     <= 2'b11;
+        end else begin
+            sync_gray_meta <= osc_gray;
+            sync_gray      <= sync_gray_meta;
+            sync_start     <= {sync_start[0], start};
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Gray to binary and per-cycle difference
+    // -------------------------------------------------------------------------
+    logic [COUNT_BITS-1:0] sample;
+    logic [COUNT_BITS-1:0] sample_last;
+    logic [COUNT_BITS-1:0] delta;
+
+    assign sample = gray_to_binary(sync_gray);
+
+    // The difference wraps modulo 4096 on purpose. Even a shorted load gives far
+    // fewer than 2048 OSC edges in one clk cycle, so the wrap never aliases.
+    assign delta = sample - sample_last;
+
+    // -------------------------------------------------------------------------
+    // Saturating accumulation
+    // -------------------------------------------------------------------------
+    logic [COUNT_BITS:0] sum;
+    logic [9:0]          code_next;
+
+    assign sum       = {3'b000, code} + {1'b0, delta};
+    assign code_next = (sum > {3'b000, CODE_MAX}) ? CODE_MAX : sum[9:0];
+
+    // -------------------------------------------------------------------------
+    // Window control
+    // -------------------------------------------------------------------------
+    logic       start_last;
+    logic       start_edge;
+    logic       busy;
+    logic       window_short;
+    logic [9:0] cycle;
+    logic       window_end;
+
+    // The start path resets high, so a start held through reset is no edge
+    assign start_edge = sync_start[1] & ~start_last;
+    assign window_end = window_short ? (cycle == 10'(WINDOW_SHORT - 1))
+                                     : (cycle == 10'(WINDOW_LONG - 1));
+
+    always_ff @(posedge clk or negedge rst_clk_n) begin
+        if (!rst_clk_n) begin
+            sample_last  <= '0;
+            start_last   <= 1'b1;
+            busy         <= 1'b0;
+            window_short <= 1'b0;
+            cycle        <= '0;
+            code         <= '0;
+            flag         <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            // Reference sample taken every cycle, so a new window adds no earlier counts
+            sample_last <= sample;
+            start_last  <= sync_start[1];
+
+            if (!busy) begin
+                if (start_edge) begin
+                    busy         <= 1'b1;
+                    window_short <= short_win;
+                    cycle        <= '0;
+                    code         <= '0;
+                    flag         <= 1'b0;
+                    done         <= 1'b0;
+                end
+            end else begin
+                code  <= code_next;
+                cycle <= cycle + 1'b1;
+                if (window_end) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    flag <= (code_next > limit);
+                end
+            end
+        end
+    end
+
+endmodule
