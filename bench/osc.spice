@@ -7,7 +7,6 @@ osc bench: porci_osc transfer, dead time and VRAMP leakage
 .param vthres = 0.6
 .param vhold  = 0.6
 .param rhold  = 1e12
-.option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supply, bias and inputs
@@ -42,8 +41,6 @@ let valid = 1
 
 * results live in the constant plot, made before the first run
 let leak    = vector(2)
-compose current values 5e-6 16.25e-6 27.5e-6 38.75e-6 50e-6
-let freq    = vector(5)
 let residue = vector(5)
 let supply  = vector(5)
 
@@ -97,7 +94,6 @@ foreach ival 5e-6 16.25e-6 27.5e-6 38.75e-6 50e-6
   if tlast lt 0
     let valid = 0
   end
-  let freq[k] = 5 / (tlast - tfirst)
 
   * residue at switch opening, on the third pulse
   let topen = -1
@@ -118,6 +114,10 @@ foreach ival 5e-6 16.25e-6 27.5e-6 38.75e-6 50e-6
     let valid = 0
   end
   let supply[k] = iavg
+
+  * waveform for the post script, which measures the transfer
+  set filetype=binary
+  write osc_{$&k}.raw v(osc) v(vdd)
   let k = k + 1
 end
 
@@ -125,45 +125,19 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 
-* Least-squares line of period against 1/I gives Q and td
-let x   = 1 / current
-let y   = 1 / freq
-let xm  = mean(x)
-let ym  = mean(y)
-let q   = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
-let td  = ym - q * xm
-
-* End-point line through 5 and 50 uA; its current-axis crossing is the
-* equivalent leakage (positive means current lost from VRAMP)
-let slope = (freq[4] - freq[0]) / (current[4] - current[0])
-let fline = freq[0] + slope * (current - current[0])
-let nl    = 100 * vecmax(abs(freq - fline)) / freq[4]
-let i0    = current[0] - freq[0] / slope
-
 let resworst  = vecmax(abs(residue))
 let leakworst = vecmax(abs(leak))
 
 if valid gt 0
-  let f5_mhz    = freq[0] / 1e6
-  let f16_mhz   = freq[1] / 1e6
-  let f27_mhz   = freq[2] / 1e6
-  let f38_mhz   = freq[3] / 1e6
-  let f50_mhz   = freq[4] / 1e6
-  let q_pc      = q * 1e12
-  let td_ns     = td * 1e9
-  let i0_na     = i0 * 1e9
-  let nl_pct    = nl
   let reset_residue_mv = resworst * 1e3
   let leak_na   = leakworst * 1e9
   let idd5_ua   = supply[0] * 1e6
   let idd50_ua  = supply[4] * 1e6
-  print f5_mhz f16_mhz f27_mhz f38_mhz f50_mhz
-  print q_pc td_ns i0_na nl_pct reset_residue_mv leak_na
+  print reset_residue_mv leak_na
   print idd5_ua idd50_ua
 else
   echo "osc bench: a measurement failed, no figures printed"
+  shell rm -f osc_*.raw
 end
-
-write osc.raw v(vramp) v(osc) v(xosc.gate) v(vth)
 .endc
 .end

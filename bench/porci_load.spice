@@ -18,6 +18,12 @@ XR1   A    VSS  VSS        rhigh        w=1u   l={lload} b=0  ; trimmed by the b
 XM3   C    C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; mirror diode, wide for headroom at 25 uA
 XM4   B    C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; feeds M1 the same current as R
 
+* The M1-M2 loop and the mirror ring when a fast edge on VMON excites them, and
+* the solver then stops with a collapsing time step. Capacitors on B and C damp
+* both.
+XCB   B    VSS  cap_cmim w=25.8u l=25.8u                     ; 1 pF compensation
+XCC   C    VSS  cap_cmim w=25.8u l=25.8u                     ; 1 pF on the mirror gate
+
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
@@ -32,7 +38,7 @@ XMST  B    RUN  VMON  VMON sg13_lv_pmos w=0.5u l=4u  ng=1   ; start-up feed into
 * ------------------------------------------------------------------------------
 * Step load
 * ------------------------------------------------------------------------------
-XM5   D    A    VSS   VSS  sg13_lv_nmos w=8u   l=2u  ng=1   ; 0.4 of M1, 20% of IDDQ
+XM5   D    A    VSS   VSS  sg13_lv_nmos w=10u  l=2u  ng=1   ; half of M1, about 20% of IDDQ at slow
 XM6   VMON STEP D     VSS  sg13_lv_nmos w=4u   l=0.13u ng=1 ; step switch
 
 .ends porci_load

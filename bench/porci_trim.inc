@@ -2,7 +2,7 @@
 * porci_trim.inc   Bench load trim to the requested iload
 * ==============================================================================
 * Included by every bench that names iload, before its own .control section.
-* The bench defines the parameters lload and vth.
+* The bench defines the parameter lload.
 * The load's current follows Vt and R over the corners, so lload is searched on
 * short power-up transients by a clamped secant on log(current) against
 * log(length). The bench's own run then measures IDDQ again and prints no
@@ -13,8 +13,6 @@
 .control
 set num_threads=1
 
-* oscillator idle during the search, which runs ten times faster
-alterparam vth = 1.0
 let ltrim = 3.4e-10/itarget
 let lprev = 0
 let rprev = 0

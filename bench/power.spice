@@ -8,7 +8,7 @@
 .include ../netlist/porci.spice
 .include porci_load.spice
 .param lload = 50u
-.param vth   = 1.0
+.param vth   = 0.6
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -33,10 +33,6 @@ VSTEP  STEP 0 0
 
 .control
 set num_threads=1
-
-* oscillator running for the measured run
-alterparam vth = 0.6
-reset
 tran 5n 30u
 meas tran isupply avg i(vdd)   from=10u to=30u
 meas tran iddq    avg i(vload) from=10u to=30u

@@ -8,6 +8,7 @@ from .measure import (
     endpoint_nonlinearity_pct,
     fit_transfer,
     frequency,
+    ready_time,
     settling_time,
     settling_two_steps,
 )
@@ -23,6 +24,7 @@ __all__ = [
     "frequency",
     "read_raw",
     "read_raw_plots",
+    "ready_time",
     "settling_time",
     "settling_two_steps",
 ]

@@ -10,6 +10,7 @@ __all__ = [
     "count_edges",
     "settling_time",
     "settling_two_steps",
+    "ready_time",
     "endpoint_nonlinearity_pct",
     "fit_transfer",
 ]
@@ -157,6 +158,39 @@ def settling_two_steps(t, y, t_first, t_second, tolerance):
     first = settling_time(t, y, t_first, tolerance, t_end=t_second)
     second = settling_time(t, y, t_second, tolerance)
     return first, second, max(first, second)
+
+
+def ready_time(t, y, t_event, tolerance, t_end=None):
+    """Time after t_event until y last leaves plus or minus tolerance of its final value.
+
+    Unlike settling_time the band scales with the final value, not with a step,
+    so a quantity that starts from zero after a power-up can be judged.
+    """
+    t, y = _waveform(t, y)
+    t_event = _finite(t_event, "t_event")
+    tolerance = _finite(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    t_end = t[-1] if t_end is None else _finite(t_end, "t_end")
+    if not t[0] <= t_event < t_end <= t[-1]:
+        raise ValueError("t_event and t_end must lie inside the waveform, in that order")
+
+    final = np.interp(t_end, t, y)
+    if final == 0:
+        raise ValueError("final value is zero")
+    band = tolerance * abs(final)
+
+    inside = (t > t_event) & (t < t_end)
+    times = np.concatenate(([t_event], t[inside], [t_end]))
+    error = np.abs(np.concatenate(([np.interp(t_event, t, y)], y[inside], [final])) - final)
+
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    leave = times[last] + fraction * (times[last + 1] - times[last])
+    return float(leave - t_event)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,39 @@
+* ==============================================================================
+* convert_analog.inc   Convert bench circuit, sources and load
+* ==============================================================================
+* rst_n is released at 11 us, ten microseconds after TEST rises, and start
+* follows one clk cycle later, so the first conversion after reset is the one
+* judged. The bench script sets lload.
+
+.include ../netlist/porci.spice
+.include porci_load.spice
+.param vth  = 0.6
+.param tclk = 125n
+
+* ------------------------------------------------------------------------------
+* Analog part
+* ------------------------------------------------------------------------------
+XTOP   VDD 0 VMON TEST VTH OSC  porci
+VLOAD  VMON VLOAD 0
+XLOAD  VLOAD 0 STEP  porci_load
+COSC   OSC 0 20f
+
+* ------------------------------------------------------------------------------
+* Sources through 100 ohm, 1 ns edges
+* ------------------------------------------------------------------------------
+VDD    VDD 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {vdd})
+RTEST  TESTS TEST 100
+VTHS   VTHS 0 {vth}
+RVTH   VTHS VTH 10k
+VSTEP  STEP 0 0
+VCLKS  CLKS 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK   CLKS CLK 100
+CCLK   CLK 0 20f
+VRSTS  RSTS 0 PWL(0 0 11u 0 11.001u {vdd})
+RRST   RSTS RST 100
+CRST   RST 0 20f
+VSTRS  STRS 0 PWL(0 0 11.1u 0 11.101u {vdd})
+RSTR   STRS START 100
+CSTR   START 0 20f
+VHIGH  HIGH 0 {vdd}

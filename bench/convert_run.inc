@@ -1,0 +1,21 @@
+* ==============================================================================
+* convert_run.inc   Convert bench conversion run
+* ==============================================================================
+* Icarus runs once a process, so this run has no trim search of its own.
+
+.csparam itarget = {iload}
+
+.control
+set num_threads=1
+save v(osc) v(clk) v(start) v(done) v(flag) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vload)
+tran 1n 21u
+meas tran iddq avg i(vload) from=11u to=19u
+let iddq_ua = 1e6*iddq
+print iddq_ua
+
+* the post script reads the waveform only when the load is within 3%
+if abs(iddq/itarget - 1) lt 0.03
+  set filetype=binary
+  write convert.raw v(osc) v(clk) v(start) v(done) v(flag) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vload)
+end
+.endc

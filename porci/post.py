@@ -1,0 +1,198 @@
+# ==============================================================================
+# post.py   Figures from bench waveforms for signoff post scripts
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from .measure import (
+    count_edges,
+    crossings,
+    endpoint_nonlinearity_pct,
+    fit_transfer,
+    frequency,
+    ready_time,
+    settling_two_steps,
+)
+from .raw import read_raw
+
+# ------------------------------------------------------------------------------
+# Nominal oscillator transfer
+# ------------------------------------------------------------------------------
+# Q and td of the osc bench at each locked corner (schematic). The tt pair is
+# the datasheet's nominal transfer f = I / (Q + I td).
+OSC_BENCH = {
+    "tt":   (10.12e-12, 3.94e-9),
+    "slow": (10.90e-12, 6.98e-9),
+    "fast": (9.18e-12,  4.62e-9),
+}
+
+WINDOW_CYCLES = 64
+SYNC_CYCLES   = 2
+LIMIT         = 30
+CODE_BITS     = ["v(c%d)" % bit for bit in range(10)]
+
+
+class PostError(RuntimeError):
+    """A figure could not be measured."""
+
+
+def emit(name, value):
+    print("%s = %.6g" % (name, value))
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def waveform(name):
+    return read_raw(os.path.join(run_folder(), name))
+
+
+def corner_transfer():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in OSC_BENCH:
+        raise PostError("no osc bench figures for corner %r" % corner)
+    return OSC_BENCH[corner]
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def settle():
+    plot = waveform("settle.raw")
+    t, icopy = plot["time"], plot["i(vhold)"]
+    up, down, worst = settling_two_steps(t, icopy, 20e-6, 40e-6, 0.01)
+    emit("t_up_us", 1e6 * up)
+    emit("t_down_us", 1e6 * down)
+    emit("t_us", 1e6 * worst)
+
+
+def startup():
+    plot = waveform("startup.raw")
+    t, icopy = plot["time"], plot["i(vhold)"]
+    supply = plot["v(vdd)"][-1]
+
+    # power-up, judged from VDD at 90%
+    t_supply = crossings(t, plot["v(vdd)"], 0.9 * supply, "rise")[0]
+    power_up = ready_time(t, icopy, t_supply, 0.01, t_end=30e-6)
+
+    # entering test mode at 50 us
+    rises = crossings(t, plot["v(test)"], 0.5 * supply, "rise")
+    t_test = rises[rises > 40e-6]
+    if t_test.size == 0:
+        raise PostError("TEST never rises after 40 us")
+    test_mode = ready_time(t, icopy, t_test[0], 0.01)
+
+    emit("t_power_up_us", 1e6 * power_up)
+    emit("t_test_mode_us", 1e6 * test_mode)
+    emit("t_ready_us", 1e6 * max(power_up, test_mode))
+
+
+def osc():
+    currents = np.array([5e-6, 16.25e-6, 27.5e-6, 38.75e-6, 50e-6])
+    freqs = []
+    for index in range(currents.size):
+        plot = waveform("osc_%d.raw" % index)
+        t, v = plot["time"], plot["v(osc)"]
+        level = 0.5 * plot["v(vdd)"][-1]
+
+        # periods from rising edges 3 to 8, after start-up
+        rises = crossings(t, v, level, "rise")
+        if rises.size < 8:
+            raise PostError("%d OSC edges at %g A, eight are needed" % (rises.size, currents[index]))
+        freqs.append(frequency(t, v, level, "rise", rises[2], rises[7]))
+    freqs = np.array(freqs)
+
+    charge, dead_time = fit_transfer(currents, freqs)
+    slope = (freqs[-1] - freqs[0]) / (currents[-1] - currents[0])
+    for current, value in zip(currents, freqs):
+        emit("f%d_mhz" % int(current * 1e6), value / 1e6)
+    emit("q_pc", 1e12 * charge)
+    emit("td_ns", 1e9 * dead_time)
+    emit("i0_na", 1e9 * (currents[0] - freqs[0] / slope))
+    emit("nl_pct", endpoint_nonlinearity_pct(currents, freqs))
+
+
+def convert():
+    plot = waveform("convert.raw")
+    t = plot["time"]
+    level = 0.5 * np.max(plot["v(clk)"])
+    period = 1.0 / frequency(t, plot["v(clk)"], level)
+    failures = 0
+
+    # end of the conversion
+    done = crossings(t, plot["v(done)"], level, "rise")
+    if done.size == 0:
+        print("convert: done never rose")
+        failures += 1
+        t_read = t[-1]
+        t_done = t[-1]
+    else:
+        t_done = done[0]
+        t_read = min(t_done + 50e-9, t[-1])
+
+    def bit(name):
+        return int(np.interp(t_read, t, plot[name]) > level)
+
+    code = sum(bit(name) << index for index, name in enumerate(CODE_BITS))
+    flag = bit("v(flag)")
+
+    # edges in the window, which the two-flop sampling delays by two cycles
+    t_stop = t_done - SYNC_CYCLES * period
+    t_start = t_stop - WINDOW_CYCLES * period
+    edges = count_edges(t, plot["v(osc)"], level, t_start, t_stop)
+    span = (t >= t_start) & (t <= t_stop)
+    iddq = float(np.mean(plot["i(vload)"][span]))
+
+    # expected code at this corner and at the nominal transfer
+    window = WINDOW_CYCLES * period
+    charge, dead_time = corner_transfer()
+    expected = window * iddq / (charge + iddq * dead_time)
+    charge, dead_time = OSC_BENCH["tt"]
+    nominal = window * iddq / (charge + iddq * dead_time)
+    iload = float(os.environ.get("SIGNOFF_ILOAD", iddq))
+    expected_flag = int(window * iload / (charge + iload * dead_time) > LIMIT)
+
+    if abs(code - edges) > 1:
+        print("convert: code %d against %d OSC edges" % (code, edges))
+        failures += 1
+    if flag != expected_flag:
+        print("convert: flag %d, expected %d" % (flag, expected_flag))
+        failures += 1
+    if abs(code - expected) > 2:
+        print("convert: code %d against %.2f expected at this corner" % (code, expected))
+        failures += 1
+
+    emit("code", code)
+    emit("edges", edges)
+    emit("flag", flag)
+    emit("expected_code", expected)
+    emit("failures", failures)
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        emit("code_err_lsb", abs(code - nominal))
+
+
+BENCHES = {
+    "settle":  settle,
+    "startup": startup,
+    "osc":     osc,
+    "convert": convert,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: python -m porci.post {%s}" % "|".join(BENCHES), file=sys.stderr)
+        return 2
+    BENCHES[argv[0]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
