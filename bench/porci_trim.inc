@@ -6,12 +6,18 @@
 * The load's current follows Vt and R over the corners, so lload is searched on
 * short power-up transients by a clamped secant on log(current) against
 * log(length). The bench's own run then measures IDDQ again and prints no
-* figure when it is more than 3% from iload.
+* figure when it is more than 3% from iload. VTH is raised above VDD for the
+* search, so the oscillator stays idle and the ramp rests at the top. The
+* solver stopped with 'timestep too small' at comparator edges in repeated
+* runs of one process, and the load current does not depend on the ramp.
+* The bench defines lload and vth, and gets its own vth back afterwards.
 
 .csparam itarget = {iload}
+.csparam vthrun  = {vth}
 
 .control
 set num_threads=1
+alterparam vth = 1.5
 
 let ltrim = 3.4e-10/itarget
 let lprev = 0
@@ -22,7 +28,7 @@ let pass  = 0
 while pass lt 10
   alterparam lload = $&ltrim
   reset
-  tran 20n 5u
+  tran 1n 5u 0 1n
   meas tran iddq avg i(vload) from=4u to=5u
   let ratio = iddq/itarget
   echo trim pass $&pass lload $&ltrim ratio $&ratio
@@ -52,5 +58,6 @@ while pass lt 10
   let pass  = pass + 1
 end
 alterparam lload = $&lbest
+alterparam vth = $&vthrun
 reset
 .endc

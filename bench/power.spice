@@ -33,7 +33,8 @@ VSTEP  STEP 0 0
 
 .control
 set num_threads=1
-tran 5n 30u
+
+tran 1n 30u 0 1n
 meas tran isupply avg i(vdd)   from=10u to=30u
 meas tran iddq    avg i(vload) from=10u to=30u
 meas tran icopy   avg i(vcopy) from=10u to=30u

@@ -24,9 +24,9 @@ from .raw import read_raw
 # Q and td of the osc bench at each locked corner (schematic). The tt pair is
 # the datasheet's nominal transfer f = I / (Q + I td).
 OSC_BENCH = {
-    "tt":   (10.12e-12, 3.94e-9),
-    "slow": (10.90e-12, 6.98e-9),
-    "fast": (9.18e-12,  4.62e-9),
+    "tt":   (10.19e-12, 7.02e-9),
+    "slow": (11.00e-12, 13.45e-9),
+    "fast": (9.27e-12,  6.56e-9),
 }
 
 WINDOW_CYCLES = 64

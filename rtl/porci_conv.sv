@@ -6,7 +6,8 @@
 // Clock-domain crossings
 // -----------------------------------------------------------------------------
 //   CDC-GRAY   osc_gray[11:0]   OSC -> clk    two-flop synchroniser, Gray coded
-//   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it
+//   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it,
+//                                              reset straight from rst_n
 //   CDC-RST    rst_n            pin -> clk    async assert, two-flop synchronised release
 //   CDC-ORST   rst_n            pin -> OSC    async assert and release, no synchroniser
 //   STATIC     limit, short_win pin -> clk    held steady by the tester during a conversion
@@ -79,16 +80,28 @@ module porci_conv (
     (* async_reg = "true" *) logic [COUNT_BITS-1:0] sync_gray_meta;
     (* async_reg = "true" *) logic [COUNT_BITS-1:0] sync_gray;
     (* async_reg = "true" *) logic [1:0]            sync_start;
+    logic                                           start_last;
 
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             sync_gray_meta <= '0;
             sync_gray      <= '0;
-            sync_start     <= 2'b11;
         end else begin
             sync_gray_meta <= osc_gray;
             sync_gray      <= sync_gray_meta;
-            sync_start     <= {sync_start[0], start};
+        end
+    end
+
+    // The start path is released by rst_n itself, not by the synchronised
+    // reset, so a start raised one clk cycle after rst_n is still seen. It
+    // resets high, so a start held through reset is no edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_start <= 2'b11;
+            start_last <= 1'b1;
+        end else begin
+            sync_start <= {sync_start[0], start};
+            start_last <= sync_start[1];
         end
     end
 
@@ -117,14 +130,12 @@ module porci_conv (
     // -------------------------------------------------------------------------
     // Window control
     // -------------------------------------------------------------------------
-    logic       start_last;
     logic       start_edge;
     logic       busy;
     logic       window_short;
     logic [9:0] cycle;
     logic       window_end;
 
-    // The start path resets high, so a start held through reset is no edge
     assign start_edge = sync_start[1] & ~start_last;
     assign window_end = window_short ? (cycle == 10'(WINDOW_SHORT - 1))
                                      : (cycle == 10'(WINDOW_LONG - 1));
@@ -132,7 +143,6 @@ module porci_conv (
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             sample_last  <= '0;
-            start_last   <= 1'b1;
             busy         <= 1'b0;
             window_short <= 1'b0;
             cycle        <= '0;
@@ -142,7 +152,6 @@ module porci_conv (
         end else begin
             // Reference sample taken every cycle, so a new window adds no earlier counts
             sample_last <= sample;
-            start_last  <= sync_start[1];
 
             if (!busy) begin
                 if (start_edge) begin
