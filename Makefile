@@ -1,13 +1,15 @@
 # ==============================================================================
-# Makefile   Build targets for the Porci macro
+# Makefile   Build, test and sign-off targets for the Porci macro
 # ==============================================================================
 
+PYTHON     ?= build/venv/bin/python
 IVERILOG   ?= iverilog
 COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
 RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim clean
+.PHONY: cosim convert test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -18,5 +20,27 @@ $(COSIM_VVP): $(RTL)
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s porci_conv_cosim -o $@ $(RTL)
 
+# ------------------------------------------------------------------------------
+# Whole circuit converting 5, 20 and 50 uA at typical
+# ------------------------------------------------------------------------------
+convert: cosim
+	signoff sim signoff/porci.toml convert --corner tt --at iload=5e-6,20e-6,50e-6
+
+# ------------------------------------------------------------------------------
+# Checks that CI runs
+# ------------------------------------------------------------------------------
+# pytest exits with 5 when it collects nothing, which counts as a failure here.
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf build/cosim build/signoff

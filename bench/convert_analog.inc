@@ -1,14 +1,15 @@
 * ==============================================================================
 * convert_analog.inc   Convert bench circuit, sources and load
 * ==============================================================================
-* rst_n is released at 11 us, ten microseconds after TEST rises, and start
-* follows one clk cycle later, so the first conversion after reset is the one
-* judged. The bench script sets lload.
+* rst_n is released at 6 us, five microseconds after TEST rises and so
+* earlier than the datasheet asks, and start follows one clk cycle later. The
+* first conversion after reset is the one judged. The bench script sets lload.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
 .param vth  = 0.6
 .param tclk = 125n
+.param trim_tmax = 1n
 
 * ------------------------------------------------------------------------------
 * Analog part
@@ -30,10 +31,10 @@ VSTEP  STEP 0 0
 VCLKS  CLKS 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 RCLK   CLKS CLK 100
 CCLK   CLK 0 20f
-VRSTS  RSTS 0 PWL(0 0 11u 0 11.001u {vdd})
+VRSTS  RSTS 0 PWL(0 0 6u 0 6.001u {vdd})
 RRST   RSTS RST 100
 CRST   RST 0 20f
-VSTRS  STRS 0 PWL(0 0 11.1u 0 11.101u {vdd})
+VSTRS  STRS 0 PWL(0 0 6.1u 0 6.101u {vdd})
 RSTR   STRS START 100
 CSTR   START 0 20f
 VHIGH  HIGH 0 {vdd}

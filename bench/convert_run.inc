@@ -8,8 +8,8 @@
 .control
 set num_threads=1
 save v(osc) v(clk) v(start) v(done) v(flag) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vload)
-tran 1n 21u 0 1n
-meas tran iddq avg i(vload) from=11u to=19u
+tran 1n 15.5u 0 1n
+meas tran iddq avg i(vload) from=6u to=14u
 let iddq_ua = 1e6*iddq
 print iddq_ua
 

@@ -13,6 +13,7 @@
 .include porci_load.spice
 .param lload = 50u
 .param vth   = 1.0
+.param trim_tmax = 20n
 .param acv   = 1
 .param aci   = 0
 .param ns_vmon = 1.1  ns_vcopy = 1.1  ns_vgate = 0.6  ns_testb = 0

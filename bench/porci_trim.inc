@@ -10,10 +10,13 @@
 * search, so the oscillator stays idle and the ramp rests at the top. The
 * solver stopped with 'timestep too small' at comparator edges in repeated
 * runs of one process, and the load current does not depend on the ramp.
-* The bench defines lload and vth, and gets its own vth back afterwards.
+* The bench defines lload, vth and trim_tmax, and gets its own vth back
+* afterwards. trim_tmax is 1 ns where the ramp is free and 20 ns where a
+* source holds it.
 
 .csparam itarget = {iload}
 .csparam vthrun  = {vth}
+.csparam tmax    = {trim_tmax}
 
 .control
 set num_threads=1
@@ -28,7 +31,7 @@ let pass  = 0
 while pass lt 10
   alterparam lload = $&ltrim
   reset
-  tran 1n 5u 0 1n
+  tran 1n 5u 0 $&tmax
   meas tran iddq avg i(vload) from=4u to=5u
   let ratio = iddq/itarget
   echo trim pass $&pass lload $&ltrim ratio $&ratio

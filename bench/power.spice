@@ -9,6 +9,7 @@
 .include porci_load.spice
 .param lload = 50u
 .param vth   = 0.6
+.param trim_tmax = 1n
 
 * ------------------------------------------------------------------------------
 * Circuit

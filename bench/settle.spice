@@ -10,6 +10,7 @@
 .include porci_load.spice
 .param lload = 50u
 .param vth   = 1.0
+.param trim_tmax = 20n
 .param iload = 20u
 
 * ------------------------------------------------------------------------------

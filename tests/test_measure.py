@@ -14,6 +14,7 @@ from porci.measure import (
     fit_transfer,
     frequency,
     settling_time,
+    ready_time,
     settling_two_steps,
 )
 
@@ -177,6 +178,26 @@ def test_settling_rejects_bad_input(t, y):
 def test_settling_rejects_flat_waveform():
     with pytest.raises(ValueError):
         settling_time([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, TOLERANCE)
+
+
+def test_ready_time_band_is_relative_to_final_value():
+    # Rise from 0 with 0.5 us time constant after an event at 1 us
+    t = np.linspace(0.0, 20e-6, 20001)
+    y = np.where(t > 1e-6, 20e-6 * (1 - np.exp(-(t - 1e-6) / 0.5e-6)), 0.0)
+    assert ready_time(t, y, 1e-6, 0.01) == pytest.approx(0.5e-6 * math.log(100), rel=5e-3)
+
+
+def test_ready_time_from_a_later_event():
+    # Event after the start, with a partly risen value at the event
+    t = np.linspace(0.0, 20e-6, 20001)
+    y = np.where(t > 1e-6, 5.0 * (1 - np.exp(-(t - 1e-6) / 1e-6)), 0.0)
+    assert ready_time(t, y, 2e-6, 0.01) == pytest.approx(1e-6 * math.log(100) - 1e-6, rel=5e-3)
+
+
+def test_ready_time_rejects_zero_final_value():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        ready_time(t, np.zeros_like(t), 0.1, 0.01)
 
 
 # ------------------------------------------------------------------------------

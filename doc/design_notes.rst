@@ -1,0 +1,93 @@
+.. ============================================================================
+.. design_notes.rst   Design failures met, with cause and fix
+.. ============================================================================
+
+===================
+Porci design notes
+===================
+
+Each note below records a failure met while building the first cut, its
+cause and the fix. Figures are from schematic runs under ``signoff sim``.
+
+1. Circuits
+===========
+
+1.1 Header sized for W/L 17 gave 0.85 kohm
+   The long sg13_lv_pmos is stronger than the plan assumed. The units were
+   sized to the 1.4 kohm budget instead, W/L 10 in total. The drop at 50 uA
+   is 72 mV at typical and 108 mV at ss, 1.08 V, 125 C.
+
+1.2 OTA fold nodes at 0.1 V below VDD lost most of the signal
+   The fold resistor took most of the pair's signal current and the gain
+   bandwidth fell by about 3.7 times. The fold nodes now sit 0.2 V below VDD
+   and a replica of rppd and cascode diodes sets the cascode gate.
+
+1.3 OTA off-mode switch leaked 16 nA at ff, 125 C
+   The leakage on the second-stage input gave a 1.7 mV offset. An identical
+   stacked switch was placed on the mirror diode, so the two leakages cancel.
+
+1.4 OTA gain below 70 dB at fast
+   Weak-inversion transconductance falls with temperature and part of the
+   signal is still lost in the fold, so the OTA gives about 60 dB at ff,
+   125 C. The copy error at 5 uA there is 0.20 uA against the 0.30 uA limit.
+   A cascoded NMOS mirror is the intended cure.
+
+1.5 Oscillator dead time above the 4.5 ns budget
+   The comparator's inverter on X switches slowly at low supply and cold.
+   With the 10 fF solver shunt of section 2.3 the dead time is 7.0 ns at
+   typical and 13.5 ns at slow, and the nonlinearity at slow is 0.93%, close
+   to the 1% limit. A second low-gain stage on its own tail is the intended
+   cure, paid from the 5 to 8 uA left in the power budget.
+
+1.6 Bench load did not start at ff, 125 C
+   A trickle current into B was smaller than the leakage of M1 hot, so the
+   reference rested at a low-current state. A mirror copy (M7) now senses the
+   running state and gates the start-up device MST.
+
+1.7 Bench load start-up pulled 14 uA at a 5 uA setting
+   The pull-down on RUN was stronger than M7 at low current, so MST stayed on.
+   M7 was made equal to M3 and the pull-down became two long devices in
+   series.
+
+1.8 Bench load step was 15% at slow
+   The step device was 0.4 of M1. It is now half of M1.
+
+1.9 Start raised one clk cycle after rst_n was lost
+   The start synchroniser was released by the synchronised reset two cycles
+   after rst_n, so an edge in that gap was never seen and the first
+   conversion never ran. The start path is now released by rst_n itself.
+   It still resets high, so a start held through reset starts nothing.
+
+2. Benches and simulation
+=========================
+
+2.1 Operating point with a ramped supply
+   A PWL supply gives 0 V to the operating point, so the loop bench's AC run
+   found everything off. The loop bench's sources carry a DC value as well.
+
+2.2 Control vectors lost between analyses
+   A vector made with ``let`` after an analysis belongs to that analysis's
+   plot and is not found after the next one. Vectors that must survive are
+   made in the const plot first. A ``>`` in a control expression is taken as
+   a redirection, so comparisons use ``gt`` and ``lt``.
+
+2.3 Solver stopped with 'timestep too small'
+   Runs with the oscillator active stopped at comparator edges, most often at
+   50 uA, naming VMON or TEST. Steps of 10 ns or more ran into the edge. The
+   fixes are a 1 ns step limit wherever the oscillator runs, a 10 fF and
+   1 Tohm shunt at every node ([spice] options), and 1 pF of compensation on
+   the bench load's nodes B and C, whose loop rang when VMON was kicked. The
+   trim search keeps the oscillator idle (VTH above VDD), because repeated
+   runs in one process failed where single runs did not. The shunt slows the
+   comparator's smallest nodes, which is why the dead time of 1.5 rose from
+   3.9 ns to 7.0 ns at typical.
+
+2.4 Icarus runs once a process
+   After a ``reset`` the d_cosim model reported that the VVP simulation had
+   already run. The convert bench is therefore a command bench of two
+   ngspice runs, the trim search and the conversion.
+
+2.5 Bridge thresholds
+   An adc_bridge with in_low below in_high passes an unknown state on a slow
+   edge, which Icarus counts as a second rising edge. The bridges use one
+   threshold at VDD / 2.
