@@ -111,15 +111,15 @@ with their disposition.
      - medium
      - The 1024-cycle window is specified for a 6 to 10 MHz clock. Lower
        clocks use the 64-cycle window only.
-     - logic_bench, 50 uA at the lowest clock with the fast corner's Q (not
-       built yet)
+     - logic_bench, 50 uA at the lowest clock of each window with the fast
+       corner's Q (not built yet, listed in ``signoff/pending``)
    * - 11
      - An OSC-domain reset synchroniser loses the first two oscillator
        periods after reset, so the first conversion reads two codes low.
      - medium
      - The Gray counter's reset is released directly by rst_n.
-     - convert bench (start right after reset, not built yet) and
-       logic_bench
+     - function (convert bench, start one clk cycle after rst_n at every
+       corner and load) and logic_bench (not built yet)
    * - 12
      - The effect of start held high, or raised during a conversion, was not
        defined, so a bench could confirm any behaviour.
@@ -127,4 +127,5 @@ with their disposition.
      - A rising edge of start, sampled on clk while idle, begins one
        conversion. Start is ignored while busy, and done stays high until
        the next accepted edge.
-     - logic_bench (not built yet)
+     - logic_bench, start held high past done (not built yet, listed in
+       ``signoff/pending``)

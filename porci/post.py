@@ -54,11 +54,30 @@ def waveform(name):
     return read_raw(os.path.join(run_folder(), name))
 
 
-def corner_transfer():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in OSC_BENCH:
-        raise PostError("no osc bench figures for corner %r" % corner)
-    return OSC_BENCH[corner]
+# ------------------------------------------------------------------------------
+# Conversion checks
+# ------------------------------------------------------------------------------
+def expected_code(corner, window, current):
+    """Periods in the window from that corner's osc bench transfer."""
+    charge, dead_time = OSC_BENCH[corner]
+    return window * current / (charge + current * dead_time)
+
+
+def expected_flag(window, iload):
+    """Flag that the requested load should give at the nominal transfer."""
+    return int(expected_code("tt", window, iload) > LIMIT)
+
+
+def judge(code, flag, edges, expected, flag_wanted):
+    """Reasons a conversion failed: count, flag or conversion gain."""
+    reasons = []
+    if abs(code - edges) > 1:
+        reasons.append("code %d against %d OSC edges" % (code, edges))
+    if flag != flag_wanted:
+        reasons.append("flag %d, expected %d" % (flag, flag_wanted))
+    if abs(code - expected) > 2:
+        reasons.append("code %d against %.2f expected at this corner" % (code, expected))
+    return reasons
 
 
 # ------------------------------------------------------------------------------
@@ -148,25 +167,16 @@ def convert():
     t_start = t_stop - WINDOW_CYCLES * period
     edges = count_edges(t, plot["v(osc)"], level, t_start, t_stop)
     span = (t >= t_start) & (t <= t_stop)
-    iddq = float(np.mean(plot["i(vload)"][span]))
+    iddq = float(np.trapezoid(plot["i(vload)"][span], t[span]) / (t[span][-1] - t[span][0]))
 
-    # expected code at this corner and at the nominal transfer
     window = WINDOW_CYCLES * period
-    charge, dead_time = corner_transfer()
-    expected = window * iddq / (charge + iddq * dead_time)
-    charge, dead_time = OSC_BENCH["tt"]
-    nominal = window * iddq / (charge + iddq * dead_time)
     iload = float(os.environ.get("SIGNOFF_ILOAD", iddq))
-    expected_flag = int(window * iload / (charge + iload * dead_time) > LIMIT)
-
-    if abs(code - edges) > 1:
-        print("convert: code %d against %d OSC edges" % (code, edges))
-        failures += 1
-    if flag != expected_flag:
-        print("convert: flag %d, expected %d" % (flag, expected_flag))
-        failures += 1
-    if abs(code - expected) > 2:
-        print("convert: code %d against %.2f expected at this corner" % (code, expected))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in OSC_BENCH:
+        raise PostError("no osc bench figures for corner %r" % corner)
+    expected = expected_code(corner, window, iddq)
+    for reason in judge(code, flag, edges, expected, expected_flag(window, iload)):
+        print("convert: %s" % reason)
         failures += 1
 
     emit("code", code)
@@ -174,8 +184,8 @@ def convert():
     emit("flag", flag)
     emit("expected_code", expected)
     emit("failures", failures)
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
-        emit("code_err_lsb", abs(code - nominal))
+    if corner == "tt":
+        emit("code_err_lsb", abs(code - expected_code("tt", window, iddq)))
 
 
 BENCHES = {

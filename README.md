@@ -1,0 +1,85 @@
+<!-- ========================================================================
+     README.md   Porci supply-current monitor macro
+     ======================================================================== -->
+
+# Porci
+
+Porci is a supply-current monitor macro for a 1.2 V microcontroller on IHP
+SG13G2. It sits in the supply path of an analog bias block, copies the block's
+quiescent current (IDDQ) with a drain-equalised triode PMOS pair, converts the
+copy to a frequency with a relaxation oscillator, and counts that frequency
+into a 10-bit code with a pass/fail flag for production IDDQ screening. The
+copy error target is 1% of reading plus 0.25 uA from 5 to 50 uA, at 1.08 to
+1.32 V and -40 to 125 C.
+
+## 1. Block diagram
+
+The sense PMOS MS carries IDDQ in test mode and the bypass MB in off mode, so
+the monitored block sees the same drop in both. The OTA holds the copy PMOS MC
+at the drain voltage of MS through the cascode MK, whose drain charges the ramp
+capacitor of the oscillator.
+
+```
+ VDD ──┬─────────────┬──────────────┐
+       │ MB (TEST)   │ MS (TESTB)   │ MC (TESTB)
+       └─────┬───────┘              │
+            VMON ──► monitored    VCOPY
+             │        block         │
+             │     ┌─────────┐      │
+             └────►│  OTA    │────► MK gate
+       VCOPY ─────►│ (Miller)│      │
+                   └─────────┘    VRAMP ── 16 pF ── reset switch
+          porci_bias ─┘             │
+                                    └──► comparator (VTH) ──► OSC ──► porci_conv ──► code[9:0], flag, done
+```
+
+| Block | File | Contents |
+|---|---|---|
+| porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter |
+| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair |
+| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable |
+| porci_osc | netlist/porci_osc.spice | 16 pF ramp, comparator, one-shot, stacked reset switch |
+| porci | netlist/porci.spice | analog top with estimated wire loads |
+| porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag and done |
+
+## 2. Results
+
+The table gives the schematic results of the whole run `signoff run
+signoff/porci.toml` at the three locked corners (tt 1.2 V 27 C, slow ss
+1.08 V -40 C, fast ff 1.32 V 125 C). No block is drawn yet, so every figure
+is from the schematic with estimated wire loads.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are missed or not built yet are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## 3. Set-up
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command), ngspice 45 with d_cosim and the IHP SG13G2 kit under `PDK_ROOT`,
+Icarus Verilog 13, GNU make and Python 3.11. `.ci/run` makes a virtual
+environment under `build/` with numpy, scipy and pytest.
+
+| Command | What it does |
+|---|---|
+| `make convert` | the whole circuit converts 5, 20 and 50 uA at typical and prints the codes |
+| `make test` | pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, then the open items |
+
+Only a run whose last line is SIGNOFF PASS is signed off.
+
+## 4. Conversion
+
+The nominal transfer is f = I / (Q + I td). The osc bench gives Q = 10.19 pC
+and td = 7.02 ns at typical (schematic), so the 64-cycle window at 8 MHz reads
+about 3.9, 15.5 and 37.9 at 5, 20 and 50 uA. The convert bench releases rst_n
+5 us after TEST rises and raises start one clk cycle later. A rising edge of
+start, sampled on clk while idle, begins one conversion. Start is ignored
+while busy, a start held through reset starts nothing, and done stays high
+until the next accepted edge.
+
+The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA stays
+below the 1023 saturation. Slower clocks, down to 1 MHz, may use the 64-cycle
+window only.
