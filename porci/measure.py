@@ -103,32 +103,25 @@ def count_edges(t, v, level, t_start, t_stop, edge="rise"):
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-def settling_time(t, y, t_step, tolerance, t_end=None):
-    """Time after t_step until y last leaves the band around its final value.
-
-    The final value is y at the end of the segment (t_end, or the last sample),
-    the initial value is y at t_step, and the band is plus or minus tolerance
-    times the step between them.
-    """
+def _segment(t, y, t_from, tolerance, t_end):
+    """Checked waveform, start, end and tolerance of one settling segment."""
     t, y = _waveform(t, y)
-    t_step = _finite(t_step, "t_step")
+    t_from = _finite(t_from, "start time")
     tolerance = _finite(tolerance, "tolerance")
     if tolerance <= 0:
         raise ValueError("tolerance must be positive")
     t_end = t[-1] if t_end is None else _finite(t_end, "t_end")
-    if not t[0] <= t_step < t_end <= t[-1]:
-        raise ValueError("t_step and t_end must lie inside the waveform, in that order")
+    if not t[0] <= t_from < t_end <= t[-1]:
+        raise ValueError("the start and t_end must lie inside the waveform, in that order")
+    return t, y, t_from, tolerance, t_end
 
-    initial = np.interp(t_step, t, y)
+
+def _last_exit(t, y, t_from, t_end, band):
+    """Time after t_from at which y last leaves the band around y(t_end)."""
     final = np.interp(t_end, t, y)
-    step = final - initial
-    if step == 0:
-        raise ValueError("no step between t_step and t_end")
-    band = tolerance * abs(step)
-
-    inside = (t > t_step) & (t < t_end)
-    times = np.concatenate(([t_step], t[inside], [t_end]))
-    error = np.abs(np.concatenate(([initial], y[inside], [final])) - final)
+    inside = (t > t_from) & (t < t_end)
+    times = np.concatenate(([t_from], t[inside], [t_end]))
+    error = np.abs(np.concatenate(([np.interp(t_from, t, y)], y[inside], [final])) - final)
 
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
@@ -136,7 +129,21 @@ def settling_time(t, y, t_step, tolerance, t_end=None):
     last = outside[-1]
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     leave = times[last] + fraction * (times[last + 1] - times[last])
-    return float(leave - t_step)
+    return float(leave - t_from)
+
+
+def settling_time(t, y, t_step, tolerance, t_end=None):
+    """Time after t_step until y last leaves the band around its final value.
+
+    The final value is y at the end of the segment (t_end, or the last sample),
+    the initial value is y at t_step, and the band is plus or minus tolerance
+    times the step between them.
+    """
+    t, y, t_step, tolerance, t_end = _segment(t, y, t_step, tolerance, t_end)
+    step = np.interp(t_end, t, y) - np.interp(t_step, t, y)
+    if step == 0:
+        raise ValueError("no step between t_step and t_end")
+    return _last_exit(t, y, t_step, t_end, tolerance * abs(step))
 
 
 def settling_two_steps(t, y, t_first, t_second, tolerance):
@@ -166,31 +173,11 @@ def ready_time(t, y, t_event, tolerance, t_end=None):
     Unlike settling_time the band scales with the final value, not with a step,
     so a quantity that starts from zero after a power-up can be judged.
     """
-    t, y = _waveform(t, y)
-    t_event = _finite(t_event, "t_event")
-    tolerance = _finite(tolerance, "tolerance")
-    if tolerance <= 0:
-        raise ValueError("tolerance must be positive")
-    t_end = t[-1] if t_end is None else _finite(t_end, "t_end")
-    if not t[0] <= t_event < t_end <= t[-1]:
-        raise ValueError("t_event and t_end must lie inside the waveform, in that order")
-
+    t, y, t_event, tolerance, t_end = _segment(t, y, t_event, tolerance, t_end)
     final = np.interp(t_end, t, y)
     if final == 0:
         raise ValueError("final value is zero")
-    band = tolerance * abs(final)
-
-    inside = (t > t_event) & (t < t_end)
-    times = np.concatenate(([t_event], t[inside], [t_end]))
-    error = np.abs(np.concatenate(([np.interp(t_event, t, y)], y[inside], [final])) - final)
-
-    outside = np.nonzero(error > band)[0]
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    fraction = (error[last] - band) / (error[last] - error[last + 1])
-    leave = times[last] + fraction * (times[last + 1] - times[last])
-    return float(leave - t_event)
+    return _last_exit(t, y, t_event, t_end, tolerance * abs(final))
 
 
 # ------------------------------------------------------------------------------
