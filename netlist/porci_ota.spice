@@ -9,41 +9,41 @@
 * ------------------------------------------------------------------------------
 XMNB1  IBIAS  IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ diode unit, 1 uA each
 XMNB2  IBIAS  IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ diode unit
-XMNT1  TAIL   IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ tail unit, 4 uA in all
+XMNT1  TAIL   IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ tail unit, 2 uA in all
 XMNT2  TAIL   IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ tail unit
-XMNT3  TAIL   IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ tail unit
-XMNT4  TAIL   IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ tail unit
 XMNR   PC     IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ replica sink unit, 1 uA
 XMNL   PL     IBIAS  VSS    VSS   sg13_lv_nmos  w=1u    l=4u    ng=1   $ load bias sink unit, 1 uA
 
-* Replica of a fold node at two thirds of the cascode current: the resistor drops
-* 0.2 V and two cascode units set PC so that both fold nodes sit at VDD - 0.2 V.
-XRR    VDD    SR     VSS          rppd          w=0.5u  l=385u  b=0    $ 200 kohm, 0.2 V at 1 uA
-XMPR1  SR     PC     PC     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit as diode, 0.5 uA
+* Replica of a fold node: four cascode units at the fold's current density set PC.
+XRR    VDD    SR     VSS          rppd          w=0.5u  l=192.5u b=0   $ 100 kohm, 0.1 V at 1 uA
+XMPR1  SR     PC     PC     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit as diode, 0.25 uA
 XMPR2  SR     PC     PC     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit as diode
+XMPR3  SR     PC     PC     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit as diode
+XMPR4  SR     PC     PC     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit as diode
 XMPL   PL     PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit as diode, 1 uA
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Wide and moderately long so that 2 uA keeps the pair near weak inversion
-XM1A   F1     INP    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ four units give 360 um2 per side, 0.30 mV offset
-XM1B   F1     INP    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INP unit
-XM1C   F1     INP    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INP unit
-XM1D   F1     INP    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INP unit
-XM2A   F2     INN    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INN unit
-XM2B   F2     INN    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INN unit
-XM2C   F2     INN    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INN unit
-XM2D   F2     INN    TAIL   VSS   sg13_lv_nmos  w=15u   l=6u    ng=1   $ INN unit
+* The inputs sit near VDD, so the pair's VGS must exceed the fold drop or the
+* pair falls into triode at ff and 125 C, where the bias runs near 4 uA.
+XM1A   F1     INP    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ four units give 360 um2 per side, low W/L raises VGS
+XM1B   F1     INP    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INP unit
+XM1C   F1     INP    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INP unit
+XM1D   F1     INP    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INP unit
+XM2A   F2     INN    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INN unit
+XM2B   F2     INN    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INN unit
+XM2C   F2     INN    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INN unit
+XM2D   F2     INN    TAIL   VSS   sg13_lv_nmos  w=7.5u  l=12u   ng=1   $ INN unit
 
 * ------------------------------------------------------------------------------
 * Fold
 * ------------------------------------------------------------------------------
-* The fold resistor shunts part of the signal current, so the cascodes run at
-* 1.5 uA, wide for weak inversion, so that most of it reaches the cascodes.
-XRF1   VDD    F1     VSS          rppd          w=1u    l=220u  b=0    $ 57 kohm, 0.2 V at 3.5 uA, 220 um2 for 0.1% match
+* The fold resistor shunts part of the signal current, so the cascodes run
+* wide in weak inversion to take most of it. The drop scales with the bias.
+XRF1   VDD    F1     VSS          rppd          w=1u    l=220u  b=0    $ 57 kohm, 0.1 V at 1.75 uA, 220 um2 for 0.1% match
 XRF2   VDD    F2     VSS          rppd          w=1u    l=220u  b=0    $ as RF1
-XM3A   X      PC     F1     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit, weak inversion, three for 1.5 uA
+XM3A   X      PC     F1     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit, weak inversion, three for 0.75 uA
 XM3B   X      PC     F1     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit
 XM3C   X      PC     F1     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit
 XM4A   Y      PC     F2     VDD   sg13_lv_pmos  w=8u    l=1u    ng=1   $ cascode unit
@@ -55,14 +55,14 @@ XM6    X      Y      VSS    VSS   sg13_lv_nmos  w=2.5u  l=20u   ng=1   $ mirror 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-XM7    OUT    X      VSS    VSS   sg13_lv_nmos  w=2.3u  l=4u    ng=1   $ 6 uA with its gate near the mirror's, for low systematic offset
-XM8A   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit, six for 6 uA
+XM7A   OUT    X      VSS    VSS   sg13_lv_nmos  w=2.5u  l=20u   ng=1   $ unit of M5 at its current, four for 3 uA, offset tracks the bias
+XM7B   OUT    X      VSS    VSS   sg13_lv_nmos  w=2.5u  l=20u   ng=1   $ as M7A
+XM7C   OUT    X      VSS    VSS   sg13_lv_nmos  w=2.5u  l=20u   ng=1   $ as M7A
+XM7D   OUT    X      VSS    VSS   sg13_lv_nmos  w=2.5u  l=20u   ng=1   $ as M7A
+XM8A   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit, three for 3 uA
 XM8B   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
 XM8C   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
-XM8D   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
-XM8E   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
-XM8F   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
-XRZ    X      CZ     VSS          rppd          w=1u    l=154u  b=0    $ 40 kohm nulling resistor, left-half-plane zero near 9 MHz
+XRZ    X      CZ     VSS          rppd          w=1u    l=308u  b=0    $ 80 kohm nulling resistor, zero near 2 MHz lifts the loop phase
 XCC    CZ     OUT                 cap_cmim      w=28.3u l=28.3u        $ 1.2 pF Miller capacitor
 
 * ------------------------------------------------------------------------------
