@@ -26,11 +26,17 @@ cause and the fix. Figures are from schematic runs under ``signoff sim``.
    The leakage on the second-stage input gave a 1.7 mV offset. An identical
    stacked switch was placed on the mirror diode, so the two leakages cancel.
 
-1.4 OTA gain below 70 dB at fast
-   Weak-inversion transconductance falls with temperature and part of the
-   signal is still lost in the fold, so the OTA gives about 60 dB at ff,
-   125 C. The copy error at 5 uA there is 0.20 uA against the 0.30 uA limit.
-   A cascoded NMOS mirror is the intended cure.
+1.4 Copy error and start-up missed at fast with the real bias
+   With the bias block in place of an ideal 2 uA source the copy error at
+   fast, 5 uA was 0.73 uA (2.44 of the limit) and the copy took 9.3 us to
+   settle after TEST rose. The PTAT bias runs 1.76 times its nominal current
+   at fast, so the fold resistors dropped 0.31 V, more than the input pair's
+   gate-source voltage, and the pair went into triode. Gain, offset and the
+   slew current into the Miller cap all collapsed. The fold now drops 0.1 V,
+   the pair is longer (7.5u/12u units, same area), and the second stage uses
+   the mirror's own geometry so that it tracks the bias. The loop DC gain is
+   43 to 57 dB with MK and the header included, below the 70 dB aimed at for
+   the OTA alone.
 
 1.5 Oscillator dead time above the 4.5 ns budget
    The comparator's inverter on X switches slowly at low supply and cold.
