@@ -38,6 +38,13 @@ cause and the fix. Figures are from schematic runs under ``signoff sim``.
    43 to 57 dB with MK and the header included, below the 70 dB aimed at for
    the OTA alone.
 
+1.5a Start-up after entering test mode is 6.3 us at slow
+   Off mode holds the OTA's first-stage output X at 0 V. On entering test
+   mode X must charge through the Miller cap and 200 um2 of second-stage gate
+   before MK conducts, which takes about 4 us at slow. The row stays open in
+   ``signoff/pending``. A pre-bias of X in off mode or a slew boost is the
+   next step.
+
 1.5 Oscillator dead time above the 4.5 ns budget
    The comparator's inverter on X switches slowly at low supply and cold.
    With the 10 fF solver shunt of section 2.3 the dead time is 7.0 ns at

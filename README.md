@@ -51,7 +51,20 @@ is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| copy_error, copy error over (1% + 0.25 uA) | at most 1 | 0.164 | fast, 5 uA | met |
+| copy_sigma, copy error sigma at 20 uA, 30 samples | at most 2% | 1.85% | tt | met |
+| mode_change, monitored current change between modes | at most 0.5% | 0.00004% | slow, 5 uA | met |
+| header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
+| settling, 20% step from 20 uA | at most 5 us | 1.61 us | slow | met |
+| phase_margin, at 5 and 50 uA | at least 55 deg | 64.3 deg | fast, 50 uA | met |
+| osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.93% | slow | met |
+| power, analog part | at most 100 uW | 39.8 uW | tt, 50 uA | met |
+| startup, after power-up or entering test mode | at most 5 us | 6.26 us | slow | missed, pending |
+| function, wrong code or flag, 64-cycle window | 0 | 0 | every corner and load | met |
+| function_tt, code against nominal gain | at most 3 LSB | 1.06 LSB | tt, 50 uA | met |
+| copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.025% | tt | met (stretch) |
+| settling_stretch | at most 2 us | 1.61 us | slow | met (stretch) |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | not built, pending |
 
 Rows that are missed or not built yet are listed with their reasons in
 `signoff/pending`, which CI prints.
