@@ -19,8 +19,10 @@ cause and the fix. Figures are from schematic runs under ``signoff sim``.
 
 1.2 OTA fold nodes at 0.1 V below VDD lost most of the signal
    The fold resistor took most of the pair's signal current and the gain
-   bandwidth fell by about 3.7 times. The fold nodes now sit 0.2 V below VDD
-   and a replica of rppd and cascode diodes sets the cascode gate.
+   bandwidth fell by about 3.7 times. The fold nodes were moved to 0.2 V below
+   VDD, with a replica of rppd and cascode diodes setting the cascode gate.
+   Note 1.4 brought the drop back to 0.1 V at nominal bias with a smaller
+   cascode current.
 
 1.3 OTA off-mode switch leaked 16 nA at ff, 125 C
    The leakage on the second-stage input gave a 1.7 mV offset. An identical
@@ -38,34 +40,34 @@ cause and the fix. Figures are from schematic runs under ``signoff sim``.
    43 to 57 dB with MK and the header included, below the 70 dB aimed at for
    the OTA alone.
 
-1.5a Start-up after entering test mode is 6.3 us at slow
+1.5 Start-up after entering test mode is 6.3 us at slow
    Off mode holds the OTA's first-stage output X at 0 V. On entering test
    mode X must charge through the Miller cap and 200 um2 of second-stage gate
    before MK conducts, which takes about 4 us at slow. The row stays open in
    ``signoff/pending``. A pre-bias of X in off mode or a slew boost is the
    next step.
 
-1.5 Oscillator dead time above the 4.5 ns budget
+1.6 Oscillator dead time above the 4.5 ns budget
    The comparator's inverter on X switches slowly at low supply and cold.
-   With the 10 fF solver shunt of section 2.3 the dead time is 7.0 ns at
+   With the 10 fF solver shunt of note 2.3 the dead time is 7.0 ns at
    typical and 13.5 ns at slow, and the nonlinearity at slow is 0.93%, close
    to the 1% limit. A second low-gain stage on its own tail is the intended
    cure, paid from the 5 to 8 uA left in the power budget.
 
-1.6 Bench load did not start at ff, 125 C
+1.7 Bench load did not start at ff, 125 C
    A trickle current into B was smaller than the leakage of M1 hot, so the
    reference rested at a low-current state. A mirror copy (M7) now senses the
    running state and gates the start-up device MST.
 
-1.7 Bench load start-up pulled 14 uA at a 5 uA setting
+1.8 Bench load start-up pulled 14 uA at a 5 uA setting
    The pull-down on RUN was stronger than M7 at low current, so MST stayed on.
    M7 was made equal to M3 and the pull-down became two long devices in
    series.
 
-1.8 Bench load step was 15% at slow
+1.9 Bench load step was 15% at slow
    The step device was 0.4 of M1. It is now half of M1.
 
-1.9 Start raised one clk cycle after rst_n was lost
+1.10 Start raised one clk cycle after rst_n was lost
    The start synchroniser was released by the synchronised reset two cycles
    after rst_n, so an edge in that gap was never seen and the first
    conversion never ran. The start path is now released by rst_n itself.
@@ -92,7 +94,7 @@ cause and the fix. Figures are from schematic runs under ``signoff sim``.
    the bench load's nodes B and C, whose loop rang when VMON was kicked. The
    trim search keeps the oscillator idle (VTH above VDD), because repeated
    runs in one process failed where single runs did not. The shunt slows the
-   comparator's smallest nodes, which is why the dead time of 1.5 rose from
+   comparator's smallest nodes, which is why the dead time of note 1.6 rose from
    3.9 ns to 7.0 ns at typical.
 
 2.4 Icarus runs once a process
