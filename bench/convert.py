@@ -12,17 +12,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from porci.post import PostError, convert  # noqa: E402
+from porci.post import PostError, convert, environment  # noqa: E402
 
 BENCH = os.path.join(ROOT, "bench")
 VVP   = os.path.join(ROOT, "build", "cosim", "porci_conv_cosim.vvp")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PostError("%s is not set" % name)
-    return value
 
 
 def spiceinit(folder, header):

@@ -2,7 +2,6 @@
 * porci_trim.inc   Bench load trim to the requested iload
 * ==============================================================================
 * Included by every bench that names iload, before its own .control section.
-* The bench defines the parameter lload.
 * The load's current follows Vt and R over the corners, so lload is searched on
 * short power-up transients by a clamped secant on log(current) against
 * log(length). The bench's own run then measures IDDQ again and prints no

@@ -43,15 +43,15 @@ def emit(name, value):
     print("%s = %.6g" % (name, value))
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    return folder
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise PostError("%s is not set" % name)
+    return value
 
 
 def waveform(name):
-    return read_raw(os.path.join(run_folder(), name))
+    return read_raw(os.path.join(environment("SIGNOFF_DIR"), name))
 
 
 # ------------------------------------------------------------------------------
@@ -170,8 +170,8 @@ def convert():
     iddq = float(np.trapezoid(plot["i(vload)"][span], t[span]) / (t[span][-1] - t[span][0]))
 
     window = WINDOW_CYCLES * period
-    iload = float(os.environ.get("SIGNOFF_ILOAD", iddq))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    iload = float(environment("SIGNOFF_ILOAD"))
+    corner = environment("SIGNOFF_CORNER")
     if corner not in OSC_BENCH:
         raise PostError("no osc bench figures for corner %r" % corner)
     expected = expected_code(corner, window, iddq)
