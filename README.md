@@ -85,8 +85,8 @@ Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 4. Conversion
 
-The nominal transfer is f = I / (Q + I td). The osc bench gives Q = 10.19 pC
-and td = 7.02 ns at typical (schematic), so the 64-cycle window at 8 MHz reads
+The nominal transfer is f = I / (Q + I td). The osc bench of the whole run
+gives Q = 10.19 pC and td = 7.02 ns at typical (schematic), so the 64-cycle window at 8 MHz reads
 about 3.9, 15.5 and 37.9 at 5, 20 and 50 uA. The convert bench releases rst_n
 5 us after TEST rises and raises start one clk cycle later. A rising edge of
 start, sampled on clk while idle, begins one conversion. Start is ignored
@@ -96,3 +96,17 @@ until the next accepted edge.
 The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA stays
 below the 1023 saturation. Slower clocks, down to 1 MHz, may use the 64-cycle
 window only.
+
+## 5. Waveforms
+
+The conversion deck of the convert bench was run once more at tt, 20 uA,
+saving the internal nodes (schematic). VRAMP ramps from 0 to 0.626 V at
+1.22 V/us, the reset pulls it to -7 mV, and OSC gives a 2.75 ns pulse every
+0.52 us, which matches the nominal transfer. The OTA output holds MK's gate
+at 0.664 V. VMON - VCOPY is kicked to 3.5 mV by each reset, falls through
+zero a quarter of the way into the period, and drifts to -0.6 mV as the ramp
+rises, so it never settles within a period and averages 0.43 mV against a
+28 mV drop. The copy bench holds VRAMP still and does not see this dynamic
+error (see the design notes). After power-up the ramp
+overshoots to 1.15 V before the comparator's bias is up, and the first
+periods are short while the loop settles. The window starts 5 us later.
