@@ -31,8 +31,7 @@ XCC   C    VSS  cap_cmim w=25.8u l=25.8u                     ; 1 pF on the mirro
 * reference runs. In the zero-current state the long NMOS holds RUN low and MST
 * feeds B until the mirror conducts.
 XM7   RUN  C    VMON  VMON sg13_lv_pmos w=80u  l=1u  ng=8   ; equal to M3, beats the pull-down
-XMSDa RUN  VMON N7    VSS  sg13_lv_nmos w=0.5u l=40u ng=1   ; weak pull-down, two in series
-XMSDb N7   VMON VSS   VSS  sg13_lv_nmos w=0.5u l=40u ng=1
+XMSD  RUN  VMON VSS   VSS  sg13_lv_nmos w=0.5u l=80u ng=1   ; weak pull-down, one device so no node floats between two
 XMST  B    RUN  VMON  VMON sg13_lv_pmos w=0.5u l=4u  ng=1   ; start-up feed into B
 
 * ------------------------------------------------------------------------------

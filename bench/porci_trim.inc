@@ -14,11 +14,16 @@
 * source holds it.
 
 .csparam itarget = {iload}
-.csparam vthrun  = {vth}
+.csparam vthcs   = {vth}
 .csparam tmax    = {trim_tmax}
 
 .control
 set num_threads=1
+
+* A .csparam is evaluated again at every reset, so the bench's threshold is
+* copied into the const plot before the first alterparam and restored from it.
+setplot const
+let vthrun = vthcs
 alterparam vth = 1.5
 
 let ltrim = 3.4e-10/itarget
