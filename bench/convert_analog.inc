@@ -4,6 +4,7 @@
 * rst_n is released at 6 us, five microseconds after TEST rises and so
 * earlier than the datasheet asks, and start follows one clk cycle later. The
 * first conversion after reset is the one judged. The bench script sets lload.
+* A zero-volt meter between MK's drain and the ramp gives the copied current.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
@@ -14,7 +15,8 @@
 * ------------------------------------------------------------------------------
 * Analog part
 * ------------------------------------------------------------------------------
-XTOP   VDD 0 VMON TEST VTH OSC  porci
+XTOP   VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+VMETER VCHARGE VRAMP 0
 VLOAD  VMON VLOAD 0
 XLOAD  VLOAD 0 STEP  porci_load
 COSC   OSC 0 20f

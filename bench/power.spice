@@ -42,8 +42,32 @@ meas tran icopy   avg i(vcopy) from=10u to=30u
 meas tran vsup    avg v(vdd)   from=10u to=30u
 let iddq_ua  = 1e6*iddq
 let icopy_ua = 1e6*icopy
-print iddq_ua icopy_ua
-if abs(iddq/itarget - 1) lt 0.03
+
+* OSC periods in the window, against those that Q of about 16.5 pF times VTH gives
+let half    = vsup/2
+let high    = v(osc) gt half
+let points  = length(high)
+let last    = points - 1
+let before  = points - 2
+let rising  = (high[1,$&last] - high[0,$&before]) gt 0
+let inside  = (time gt 10u)*(time lt 30u)
+let periods = mean(rising*inside[1,$&last])*(points - 1)
+let expect  = 20e-6*icopy/(16.5e-12*0.6)
+print iddq_ua icopy_ua periods expect
+
+* no figure unless the load is within 3% of iload, the oscillator ran at its
+* threshold and the copy is within 3% of the load
+let valid = 1
+if abs(iddq/itarget - 1) gt 0.03
+  let valid = 0
+end
+if abs(periods/expect - 1) gt 0.15
+  let valid = 0
+end
+if abs(icopy/iddq - 1) gt 0.03
+  let valid = 0
+end
+if valid gt 0
   let p_uw = 1e6*vsup*(-isupply - iddq - icopy)
   print p_uw
 end

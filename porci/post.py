@@ -32,6 +32,7 @@ OSC_BENCH = {
 WINDOW_CYCLES = 64
 SYNC_CYCLES   = 2
 LIMIT         = 30
+COPY_CHECK    = 0.03
 CODE_BITS     = ["v(c%d)" % bit for bit in range(10)]
 
 
@@ -57,6 +58,13 @@ def waveform(name):
 # ------------------------------------------------------------------------------
 # Conversion checks
 # ------------------------------------------------------------------------------
+def window_mean(t, y):
+    """Time average of y over the samples given."""
+    if t.size < 2 or t[-1] <= t[0]:
+        raise PostError("the conversion window holds no samples")
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
 def expected_code(corner, window, current):
     """Periods in the window from that corner's osc bench transfer."""
     charge, dead_time = OSC_BENCH[corner]
@@ -167,7 +175,11 @@ def convert():
     t_start = t_stop - WINDOW_CYCLES * period
     edges = count_edges(t, plot["v(osc)"], level, t_start, t_stop)
     span = (t >= t_start) & (t <= t_stop)
-    iddq = float(np.trapezoid(plot["i(vload)"][span], t[span]) / (t[span][-1] - t[span][0]))
+    iddq = window_mean(t[span], plot["i(vload)"][span])
+    icopy = window_mean(t[span], plot["i(vmeter)"][span])
+    if abs(icopy / iddq - 1) > COPY_CHECK:
+        raise PostError("copied current %.4g A is more than %.0f%% from IDDQ %.4g A"
+                        % (icopy, 100 * COPY_CHECK, iddq))
 
     window = WINDOW_CYCLES * period
     iload = float(environment("SIGNOFF_ILOAD"))
@@ -179,6 +191,7 @@ def convert():
         print("convert: %s" % reason)
         failures += 1
 
+    emit("icopy_ua", 1e6 * icopy)
     emit("code", code)
     emit("edges", edges)
     emit("flag", flag)

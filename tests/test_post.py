@@ -4,7 +4,9 @@
 
 import pytest
 
-from porci.post import LIMIT, expected_code, expected_flag, judge
+import numpy as np
+
+from porci.post import LIMIT, PostError, expected_code, expected_flag, judge, window_mean
 
 WINDOW = 64 * 125e-9
 
@@ -51,3 +53,23 @@ def test_count_slip_and_wrong_flag_are_both_reported():
     expected = expected_code("tt", WINDOW, 50e-6)
     reasons = judge(round(expected), 0, round(expected) + 3, expected, 1)
     assert len(reasons) == 2
+
+
+# ------------------------------------------------------------------------------
+# Window mean
+# ------------------------------------------------------------------------------
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    t = np.linspace(1e-6, 3e-6, 201)
+    assert window_mean(t, 2e-6 + 1e-6 * (t - 1e-6) / 2e-6) == pytest.approx(2.5e-6)
+
+
+def test_window_mean_weights_by_time_not_by_samples():
+    # A thousand samples at 0 over the first microsecond, two at 1 over the second
+    t = np.concatenate((np.linspace(0, 1e-6, 1000), [1e-6 + 1e-12, 2e-6]))
+    y = np.concatenate((np.zeros(1000), [1.0, 1.0]))
+    assert window_mean(t, y) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_empty_window_fails():
+    with pytest.raises(PostError):
+        window_mean(np.array([1e-6]), np.array([5e-6]))
