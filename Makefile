@@ -8,8 +8,10 @@ COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
 RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN      := porci_header
+LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim convert crossings test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert crossings test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -19,6 +21,23 @@ cosim: $(COSIM_VVP)
 $(COSIM_VVP): $(RTL)
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s porci_conv_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Drawn blocks from the kit's PCells
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) layout/$*.py $@
+
+# The committed pictures of the drawn blocks
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT)
 
 # ------------------------------------------------------------------------------
 # Whole circuit converting 5, 20 and 50 uA at typical
@@ -39,14 +58,14 @@ crossings:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
-	rm -rf build/cosim build/signoff
+	rm -rf build/cosim build/layout build/signoff
