@@ -84,7 +84,7 @@ alterparam vth   = 0.6
 reset
 let tstop = 12e-6 + 6*1.1e-11/itarget
 tran 1n $&tstop 0 1n
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(time) - 1]/2
 meas tran tfirst when v(osc)=$&half rise=1 from=12u
 meas tran tlast  when v(osc)=$&half rise=last
 meas tran iddq   avg i(vload)  from=$&tfirst to=$&tlast

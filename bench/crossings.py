@@ -42,11 +42,12 @@ def limits():
             if not row.get("stretch") and "samples" not in row}
 
 
-def simulate(bench, jobs):
-    out = os.path.join("build", "crossings", bench)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
+def simulate(bench, corner, jobs):
+    """Rows printed by one bench at one corner, as signoff's values table."""
+    out = os.path.join("build", "crossings", bench, corner)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
                "--samples", "0", "-j", str(jobs), "--out", out]
-    log = os.path.join(ROOT, "build", "crossings", bench + ".log")
+    log = os.path.join(ROOT, out + ".log")
     os.makedirs(os.path.dirname(log), exist_ok=True)
     with open(log, "w") as handle:
         subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
@@ -159,7 +160,7 @@ def main():
     spec = limits()
     results = []
     for block, bench in BENCHES:
-        rows = simulate(bench, jobs)
+        rows = [row for corner in CORNERS for row in simulate(bench, corner, jobs)]
         table = worst(rows, spec)
         names = [name for name, row in spec.items() if row["figure"].startswith(bench + ".")]
         for name in names:

@@ -58,19 +58,18 @@ bench around the block alone, which is not kept in the project.
    ``signoff/pending``. A pre-bias of X in off mode or a slew boost is the
    next step.
 
-1.6 Copy error with the ramp running is not seen by the copy bench
-   With the oscillator running at tt, 20 uA, VMON - VCOPY is kicked to
-   3.5 mV by each reset and drifts from +0.1 mV to -0.6 mV over the ramp, so
-   it averages 0.43 mV against a 28 mV drop, about 1.5% of reading (rerun of
-   the convert bench's conversion deck with internal nodes saved). The loop's
-   unity-gain frequency of about 1 MHz is too low to recover from the reset
-   within a 0.52 us period, and MK's finite output resistance couples the
-   rising ramp into VCOPY. The copy bench holds VRAMP still, as the plan
-   asks, so its 0.002 of the limit at tt, 20 uA (whole run) does not include
-   this. The
-   conversion rows still pass, because the osc bench's Q absorbs part of it.
-   The fix is open: a faster loop, a cascode with more output resistance, or
-   a copy bench that averages Icopy with the ramp running.
+1.6 Copy error with the ramp running was overestimated
+   The first cut estimated the copy 1.5% high at tt, 20 uA with the
+   oscillator running, from the mean of VMON - VCOPY over a conversion. That
+   mean was taken over the simulator's samples, which crowd at the reset
+   kicks (3.5 mV for a few nanoseconds), so it overweighted them. A rerun of
+   the copy bench's running-ramp case at tt, 20 uA with the nodes saved gives
+   a sample mean of 0.34 mV but a time average of -0.02 mV against a 27.9 mV
+   drop, and MK's drain current averaged over whole periods is within 0.2% of
+   IDDQ. The copy bench now runs the oscillator at VTH = 0.6 V after its two
+   held cases, averages MK's drain current over whole periods, and copy_error
+   takes the worst of the three cases (bench runs of copy at tt, slow and
+   fast, whole periods counted against Q / Icopy).
 
 1.7 Oscillator dead time above the 4.5 ns budget
    The comparator's inverter on X switches slowly at low supply and cold.
@@ -115,15 +114,20 @@ bench around the block alone, which is not kept in the project.
 
 2.3 Solver stopped with 'timestep too small'
    Runs with the oscillator active stopped at comparator edges, most often at
-   50 uA, naming VMON or TEST. Steps of 10 ns or more ran into the edge. The
-   fixes are a 1 ns step limit wherever the oscillator runs, a 10 fF and
-   1 Tohm shunt at every node ([spice] options), and 1 pF of compensation on
-   the bench load's nodes B and C, whose loop rang when VMON was kicked. The
-   trim search keeps the oscillator idle (VTH above VDD), because repeated
-   runs in one process failed where single runs did not. The shunt slows the
-   comparator's smallest nodes, which is why the dead time of note 1.7 rose from
-   3.9 ns to 7.0 ns at typical (bench runs of osc, tt, without and with the
-   shunt).
+   50 uA, naming VMON or TEST. The first cut cured this with a 1 ns step
+   limit, 1 pF of compensation on the bench load's nodes B and C, and a
+   10 fF and 1 Tohm shunt at every node. The shunt slowed the comparator's
+   smallest nodes, and the dead time at typical rose from 3.9 ns to 7.0 ns
+   (bench runs of osc, tt, without and with it). The shunt is removed. Two
+   causes were found. The bench load's start-up pull-down was two long NMOS
+   in series, whose middle node had no path but leakage and jumped to 4.55 V
+   in a power-up transient (power deck rerun at tt, 50 uA, nodes saved). It
+   is now one device. The stops at comparator edges remained and moved with
+   any small change of the circuit, so they are steps taken across an edge
+   rather than a floating node. A truncation-error factor of 1 instead of
+   ngspice's 7 ([spice] options trtol=1) shortens the steps there, and the
+   whole run of the three locked corners then finished with no solver stop
+   and no shunt.
 
 2.4 Icarus runs once a process
    After a ``reset`` the d_cosim model reported that the VVP simulation had
@@ -140,3 +144,17 @@ bench around the block alone, which is not kept in the project.
    An adc_bridge with in_low below in_high passes an unknown state on a slow
    edge, which Icarus counts as a second rising edge. The bridges use one
    threshold at VDD / 2.
+
+2.7 Bench threshold lost after the load trim
+   The trim search raises VTH to keep the oscillator idle and restored the
+   bench's own value from a ``.csparam``. ngspice evaluates a ``.csparam``
+   again at every ``reset``, so the restore set the raised value again, and
+   every bench ran with VTH at 1.5 V. The power bench's ramp swung to 1.04 V
+   instead of 0.6 V at tt, 50 uA, so the first cut's 39.8 uW was not
+   measured at the designed operating point. The trim now copies the
+   threshold into the const plot before its first ``alterparam`` and
+   restores it from there. The power bench reads 37.0 uW at tt, 50 uA with
+   the ramp at 0.6 V (bench run of power, tt). The power and convert benches
+   now print no figure unless the OSC periods in their window agree with
+   Q / Icopy within 15% and the copied current is within 3% of IDDQ, and the
+   copy bench's running case checks the periods the same way.
