@@ -9,7 +9,7 @@ COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
 RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim convert test pytest signoff clean
+.PHONY: cosim convert load-sweep test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -25,6 +25,13 @@ $(COSIM_VVP): $(RTL)
 # ------------------------------------------------------------------------------
 convert: cosim
 	signoff sim signoff/porci.toml convert --corner tt --at iload=5e-6,20e-6,50e-6
+
+# ------------------------------------------------------------------------------
+# Bench load trim and start-up over process, supply and temperature
+# ------------------------------------------------------------------------------
+# About 5 minutes on two cores, so it stays out of 'make test'.
+load-sweep:
+	$(PYTHON) bench/load_sweep.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
