@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert crossings test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert crossings load-sweep test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -50,6 +50,13 @@ convert: cosim
 # ------------------------------------------------------------------------------
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# ------------------------------------------------------------------------------
+# Bench load trim and start-up over process, supply and temperature
+# ------------------------------------------------------------------------------
+# About 5 minutes on two cores, so it stays out of 'make test'.
+load-sweep:
+	$(PYTHON) bench/load_sweep.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
