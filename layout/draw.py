@@ -30,6 +30,12 @@ LAYERS = {
     "metal3":  (30, 0),
     "metal3p": (30, 2),
     "nwell":   (31, 0),
+    "via3":    (49, 0),
+    "metal4":  (50, 0),
+    "via4":    (66, 0),
+    "metal5":  (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
 }
 
 # Rule values used below, in um
@@ -39,6 +45,16 @@ CONT_ENC   = 0.07    # Activ and GatPoly around a contact
 METAL1_ENC = 0.05
 VIA1       = 0.19
 VIA_PAD    = 0.31    # Metal1 and Metal2 pad around a via, also meets minimum area
+STACK_PAD  = 0.40    # lone pads in a via stack meet the 0.144 um2 minimum area
+METAL3_W   = 0.30
+TRACK_W    = 0.30
+TRACK_PITCH = 0.60
+ROW_GAP    = 0.50    # tracks to Activ
+GATE_RISE  = 0.55    # Activ top to gate contact centre
+TIE_W      = 0.50
+TIE_GAP    = 0.80    # tie Activ to the first unit's Activ, clears its pSD
+MIN_LENGTH = 0.60    # a lone track or column still meets the minimum area
+TIE_REACH  = 18.0    # unit end to the last tie, inside the 20 um latch-up rule
 WELL_ENC   = 0.31    # NWell around p+ Activ
 TIE_ENC    = 0.24    # NWell around n+ Activ
 
@@ -83,6 +99,15 @@ class Drawing:
         self.box("via2", x - half, y - half, x + half, y + half)
         self.box("metal2", x - pad, y - pad, x + pad, y + pad)
         self.box("metal3", x - pad, y - pad, x + pad, y + pad)
+
+    def via_stack(self, x, y, top):
+        """Vias from Metal2 up to Metal(top) at (x, y), with pads."""
+        half = VIA1 / 2
+        pad = STACK_PAD / 2
+        for level in range(2, top):
+            self.box("via%d" % level, x - half, y - half, x + half, y + half)
+            for metal in (level, level + 1):
+                self.box("metal%d" % metal, x - pad, y - pad, x + pad, y + pad)
 
     def poly_contact(self, x, y):
         """Contact on a GatPoly pad centred at (x, y), with its Metal1 pad."""
@@ -145,6 +170,123 @@ class Drawing:
             shapes.next()
         return boxes
 
+    def instance(self, cell, x, y):
+        return pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y)))
+
+    def extent(self, cell, layer):
+        box = pya.DBox()
+        for part in self._boxes(cell, layer):
+            box += part
+        return box
+
+    # --------------------------------------------------------------------------
+    # Device rows
+    # --------------------------------------------------------------------------
+    def row(self, kind, x, y, units, well=None, gap=0.6):
+        """A row of single-finger devices with Metal2 tracks below and above.
+
+        Each unit is (w, l, left, gate, right): sizes as strings and the nets
+        of its left strip, gate and right strip. Source and drain tracks run
+        below the row, one per net in order of first use, and gate tracks run
+        above it. Ties join the substrate (NMOS, to VSS) or the well (PMOS, to
+        the net well) to its track, at the left end and wherever the next unit
+        would end beyond TIE_REACH of the last tie.
+        """
+        model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+        tie_net = well if kind == "pmos" else "VSS"
+        strip_nets = [tie_net]
+        gate_nets = []
+        for w, l, left, gate, right in units:
+            strip_nets += [net for net in (left, right) if net not in strip_nets]
+            gate_nets += [gate] if gate not in gate_nets else []
+
+        result = Row(self)
+        below = {net: result.add(net, y + TRACK_PITCH * (i + 0.5)) for i, net in enumerate(strip_nets)}
+        bottom = y + TRACK_PITCH * len(strip_nets) + ROW_GAP
+
+        # units left to right, with a tie first and again before any unit
+        # that would end more than TIE_REACH from the last one
+        cursor = x
+        ties = []
+        placed = []
+        for w, l, left, gate, right in units:
+            cell = self.layout.create_cell(kind, "SG13_dev", {"model": model, "w": w, "l": l, "ng": "1"})
+            if cell is None:
+                raise RuntimeError("the kit has no PCell %r" % kind)
+            activ = self.extent(cell, "activ")
+            if not ties or cursor + activ.width() - ties[-1] > TIE_REACH:
+                if ties:
+                    cursor += TIE_GAP - gap
+                ties.append(cursor)
+                cursor += TIE_W + TIE_GAP
+            origin = cursor - activ.left
+            self.top.insert(self.instance(cell, origin, bottom - activ.bottom))
+            strips, fingers = self._strips(cell, origin)
+            placed.append((activ.height(), strips[0], strips[-1], fingers[0], left, gate, right,
+                           cursor, cursor + activ.width()))
+            cursor += activ.width() + gap
+        right_end = cursor - gap
+        height = max(unit[0] for unit in placed)
+        top = bottom + height
+
+        gate_y = top + GATE_RISE
+        above = {net: result.add(net, gate_y + TRACK_PITCH * (i + 1)) for i, net in enumerate(gate_nets)}
+
+        for h, left_strip, right_strip, finger, left, gate, right, x1, x2 in placed:
+            for strip, net in ((left_strip, left), (right_strip, right)):
+                self.box("metal1", strip - 0.08, below[net].y, strip + 0.08, bottom)
+                self.via1(strip, below[net].y)
+                below[net].reach(strip)
+            centre = (finger[0] + finger[1]) / 2
+            self.box("poly", finger[0], bottom + h, finger[1], gate_y)
+            self.poly_contact(centre, gate_y)
+            self.box("metal1", centre - 0.08, gate_y, centre + 0.08, above[gate].y)
+            self.via1(centre, above[gate].y)
+            above[gate].reach(centre)
+
+        # one pSD over each group of PMOS units between ties, so the gaps
+        # between units hold no pSD notch
+        if kind == "pmos":
+            edges = ties[1:] + [right_end + TIE_GAP]
+            for start, end in zip(ties, edges):
+                group = [unit for unit in placed if start < unit[7] < end]
+                self.box("psd", group[0][7] - 0.18, bottom - 0.3, group[-1][8] + 0.18, top + 0.3)
+            self.box("nwell", x - TIE_ENC, bottom - WELL_ENC, right_end + WELL_ENC, top + WELL_ENC)
+
+        for tie in ties:
+            if kind == "nmos":
+                self.substrate_tie(tie, bottom, tie + TIE_W, top)
+            else:
+                self.well_tie(tie, bottom, tie + TIE_W, top)
+            strip = tie + TIE_W / 2
+            self.box("metal1", strip - 0.08, below[tie_net].y, strip + 0.08, bottom)
+            self.via1(strip, below[tie_net].y)
+            below[tie_net].reach(strip)
+
+        result.box = pya.DBox(x, y, right_end, gate_y + TRACK_PITCH * (len(gate_nets) + 0.5))
+        return result
+
+    def _strips(self, cell, x):
+        strips = sorted({round((box.left + box.right) / 2, 4) for box in self._boxes(cell, "metal1")})
+        fingers = sorted({(round(box.left, 4), round(box.right, 4)) for box in self._boxes(cell, "poly")})
+        return [x + s for s in strips], [(x + a, x + b) for a, b in fingers]
+
+    def column(self, x, net, rows, extra=()):
+        """Metal3 line at x joining every track of a net in the rows.
+
+        extra holds further y values that the line must reach.
+        """
+        tracks = [track for row in rows for track in row.tracks if track.net == net]
+        ys = [track.y for track in tracks] + list(extra)
+        if not ys:
+            raise RuntimeError("no track of net %s to join" % net)
+        low, high = min(ys) - VIA_PAD / 2, max(max(ys) + VIA_PAD / 2, min(ys) + MIN_LENGTH)
+        self.box("metal3", x - METAL3_W / 2, low, x + METAL3_W / 2, high)
+        for track in tracks:
+            track.reach(x)
+            self.via2(x, track.y)
+        return low, high
+
     # --------------------------------------------------------------------------
     # Output
     # --------------------------------------------------------------------------
@@ -153,6 +295,42 @@ class Drawing:
         self.layout.write(gds)
         if png:
             picture(gds, png)
+
+
+class Track:
+    """One Metal2 track, drawn between the outermost points that use it."""
+
+    def __init__(self, net, y):
+        self.net = net
+        self.y = y
+        self.xs = []
+
+    def reach(self, x):
+        self.xs.append(x)
+
+
+class Row:
+    """The tracks of one device row."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.tracks = []
+        self.box = None
+
+    def add(self, net, y):
+        track = Track(net, y)
+        self.tracks.append(track)
+        return track
+
+    def track(self, net, which=0):
+        return [track for track in self.tracks if track.net == net][which]
+
+    def finish(self):
+        for track in self.tracks:
+            if track.xs:
+                low = min(track.xs) - VIA_PAD / 2
+                high = max(max(track.xs) + VIA_PAD / 2, low + MIN_LENGTH)
+                self.drawing.box("metal2", low, track.y - TRACK_W / 2, high, track.y + TRACK_W / 2)
 
 
 def picture(gds, png, width=800):
