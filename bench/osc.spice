@@ -29,9 +29,10 @@ IRAMP  0      VRAMP   {iramp}
 VHOLD  HOLD   0       {vhold}
 RHOLD  HOLD   VRAMP   {rhold}
 
-* Counter input load
+* Counter input, wire and the input stage of the kit's sg13g2_buf_1
 COSC   OSC    0       20f
-RLOAD  OSC    OSCLOAD 10k
+XLOADP OSCB   OSC     VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XLOADN OSCB   OSC     0   0   sg13_lv_nmos w=0.55u l=0.13u ng=1
 
 XOSC   VDDOSC 0 VRAMP VTH OSC IBIAS EN ENB porci_osc
 
@@ -43,6 +44,7 @@ let valid = 1
 let leak    = vector(2)
 let residue = vector(5)
 let supply  = vector(5)
+let kick    = vector(5)
 
 * ------------------------------------------------------------------------------
 * VRAMP leakage, switch off
@@ -108,6 +110,16 @@ foreach ival 5e-6 16.25e-6 27.5e-6 38.75e-6 50e-6
   end
   let residue[k] = vopen
 
+  * threshold the pair sees when the switch closes on the third pulse
+  let tclose = -1
+  meas tran tclose when v(xosc.gate)=$&half rise=3
+  if tclose lt 0
+    let valid = 0
+  end
+  let vdecide = 0
+  meas tran vdecide find v(vth) at=$&tclose
+  let kick[k] = vdecide - 0.6
+
   let iavg = -1
   meas tran iavg avg i(VSENSE) from=$&tfirst to=$&tlast
   if iavg lt 0
@@ -127,13 +139,20 @@ end
 
 let resworst  = vecmax(abs(residue))
 let leakworst = vecmax(abs(leak))
+let kickworst = vecmax(abs(kick))
+
+* a threshold pulled 10 mV off by kickback is not the operating point claimed
+if kickworst gt 0.01
+  let valid = 0
+end
 
 if valid gt 0
   let reset_residue_mv = resworst * 1e3
-  let leak_na   = leakworst * 1e9
-  let idd5_ua   = supply[0] * 1e6
-  let idd50_ua  = supply[4] * 1e6
-  print reset_residue_mv leak_na
+  let leak_na          = leakworst * 1e9
+  let vth_kick_mv      = kickworst * 1e3
+  let idd5_ua          = supply[0] * 1e6
+  let idd50_ua         = supply[4] * 1e6
+  print reset_residue_mv leak_na vth_kick_mv
   print idd5_ua idd50_ua
 else
   echo "osc bench: a measurement failed, no figures printed"

@@ -81,6 +81,32 @@ def judge(code, flag, edges, expected, flag_wanted):
 
 
 # ------------------------------------------------------------------------------
+# Oscillator transfer
+# ------------------------------------------------------------------------------
+def transfer_figures(currents, freqs):
+    """Charge, dead time, zero-current intercept and nonlinearity of the transfer.
+
+    For f = I / (Q + I td) the end-point line through the lowest and highest
+    currents meets zero frequency at exactly -I1 I2 td / Q, so the intercept shows
+    the dead time. A current I_L lost from VRAMP adds I_L to it but also lowers the
+    fitted td, so the transfer alone cannot separate the two, and leak_na is the
+    leakage figure.
+    """
+    currents = np.asarray(currents, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    charge, dead_time = fit_transfer(currents, freqs)
+    order = np.argsort(currents, kind="stable")
+    low, high = order[0], order[-1]
+    slope = (freqs[high] - freqs[low]) / (currents[high] - currents[low])
+    return {
+        "q_pc": 1e12 * charge,
+        "td_ns": 1e9 * dead_time,
+        "i0_na": 1e9 * (currents[low] - freqs[low] / slope),
+        "nl_pct": endpoint_nonlinearity_pct(currents, freqs),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 def settle():
@@ -126,16 +152,11 @@ def osc():
         if rises.size < 8:
             raise PostError("%d OSC edges at %g A, eight are needed" % (rises.size, currents[index]))
         freqs.append(frequency(t, v, level, "rise", rises[2], rises[7]))
-    freqs = np.array(freqs)
 
-    charge, dead_time = fit_transfer(currents, freqs)
-    slope = (freqs[-1] - freqs[0]) / (currents[-1] - currents[0])
     for current, value in zip(currents, freqs):
         emit("f%d_mhz" % int(current * 1e6), value / 1e6)
-    emit("q_pc", 1e12 * charge)
-    emit("td_ns", 1e9 * dead_time)
-    emit("i0_na", 1e9 * (currents[0] - freqs[0] / slope))
-    emit("nl_pct", endpoint_nonlinearity_pct(currents, freqs))
+    for name, value in transfer_figures(currents, freqs).items():
+        emit(name, value)
 
 
 def convert():
