@@ -72,11 +72,19 @@ bench around the block alone, which is not kept in the project.
    fast, whole periods counted against Q / Icopy).
 
 1.7 Oscillator dead time above the 4.5 ns budget
-   The comparator's inverter on X switches slowly at low supply and cold.
-   With the 10 fF solver shunt of note 2.3 the dead time is 7.0 ns at
-   typical and 13.5 ns at slow, and the nonlinearity at slow is 0.93%, close
-   to the 1% limit (whole run, osc bench). A second low-gain stage on its own tail is the intended
-   cure, paid from the 5 to 8 uA left in the power budget.
+   The comparator's inverter on X switched slowly at low supply and cold.
+   With the 10 fF solver shunt of note 2.3 the dead time was 7.0 ns at
+   typical and 13.5 ns at slow, and the nonlinearity at slow 0.93% (whole
+   run of the first cut, osc bench). Without the shunt it was still 7.0 ns
+   and 0.54% at slow, and 0.58% at ss, 1.08 V, -40 C with bcs passives
+   (crossings run). The comparator was rebuilt (notes 1.12 to 1.15). The osc
+   bench now gives 3.30, 4.51 and 4.18 ns and 0.30, 0.35 and 0.29% at tt,
+   slow and fast, and at most 4.59 ns and 0.39% at the three crossings
+   (bench runs of osc at the locked corners and at the crossings). The dead
+   time stays 0.01 to 0.09 ns over the plan's 4.5 ns at slow and at ff,
+   1.32 V, 125 C with wcs passives, where the reset pulse is held long
+   enough for the residue at ff, 1.08 V, 125 C (note 1.14). The
+   nonlinearity is 0.39% at most against the 1% limit.
 
 1.8 Bench load did not start at ff, 125 C
    A trickle current into B was smaller than the leakage of M1 hot, so the
@@ -85,9 +93,9 @@ bench around the block alone, which is not kept in the project.
 
 1.9 Bench load start-up pulled 14 uA at a 5 uA setting
    The pull-down on RUN was stronger than M7 at low current, so MST stayed on
-   (trim search alone, tt).
-   M7 was made equal to M3 and the pull-down became two long devices in
-   series.
+   (trim search alone, tt). M7 was made equal to M3 and the pull-down became
+   two long devices in series, later one device (note 2.3) and later a
+   narrower one (note 1.16).
 
 1.10 Bench load step was 15% at slow
    The step device was 0.4 of M1 (bench run of settle, slow). It is now half
@@ -137,8 +145,13 @@ bench around the block alone, which is not kept in the project.
 2.5 Trim search oscillated at fast, 50 uA
    A fixed exponent in the length update overshot where the load current
    falls more steeply with the resistor length, and the search never settled.
-   The update is now a secant on log(current) against log(length), with the
-   slope clamped between 0.3 and 1.5, and the best length found is kept.
+   The update became a secant on log(current) against log(length), with the
+   slope clamped between 0.3 and 1.5. Near 5 uA at 125 C the slope reaches
+   about 2 (9.4 uA at 20 um and 1.6 uA at 50 um at ff, 1.08 V, 125 C), so the
+   clamp is now 4, each step is kept between the lengths that bracket iload,
+   and the search stays within 1 to 200 um of rhigh. Beyond 200 um the
+   start-up turns on again. When iload cannot be reached the trim prints the
+   current at both ends of the range.
 
 2.6 Bridge thresholds
    An adc_bridge with in_low below in_high passes an unknown state on a slow
@@ -158,3 +171,60 @@ bench around the block alone, which is not kept in the project.
    now print no figure unless the OSC periods in their window agree with
    Q / Icopy within 15% and the copied current is within 3% of IDDQ, and the
    copy bench's running case checks the periods the same way.
+
+1.12 Comparator second stage on its own tail had no headroom
+   The diode-loaded first stage sets its outputs at VDD - Vsg, about 0.5 V
+   at slow, which left 0.09 V across a second tail at slow, and at fast a
+   mirror-loaded output could not fall below the inverter's threshold
+   (block bench of the comparator). The second stage instead mirrors the
+   first stage's load currents at twice their size into X, which swings rail
+   to rail. The side on VRAMP carries no current for most of the ramp, so
+   the mirrors draw current mainly near the decision.
+
+1.13 Inverter-based gain stages were slow at slow
+   At 1.08 V and -40 C an inverter at its threshold runs near weak
+   inversion. A transimpedance stage with an rhigh feedback resistor had a
+   group delay of 1.9 ns at slow against 0.77 ns at tt (AC of the front end,
+   block bench), and a Schmitt trigger did no better, so both were dropped.
+   The set inverter, which then set most of the lag at slow, got L = 0.2 um
+   for a lower threshold when cold, which took the dead time at slow from
+   4.86 to 4.54 ns (block bench).
+
+1.14 Reset pulse from an rppd and cap_cmim did not track the switch
+   The cap_cmim corner moves with the rppd corner, so the pulse ran 1.8
+   times longer at slow than at ff, 1.08 V, 125 C, where the switch needs
+   nearly the same time, and a pulse short enough for slow left 9.9 mV of
+   residue there (block bench). The delay capacitor is now an NMOS gate,
+   whose oxide follows the MOS corner, and the ratio is 1.5. The residue at
+   the switch opening is 0.65 to 4.73 mV over the locked corners and the
+   crossings (osc bench runs). Charge injection then takes VRAMP to about
+   -8 mV at fast. This charge is the same every period, so it shifts Q and
+   not the linearity.
+
+1.15 A wider reset switch leaked
+   A 128 um upper and 256 um lower switch leaked 78.5 nA from VRAMP at
+   ff, 1.08 V, 125 C, because the lower device's leakage pulls MID down
+   against its 1 uA refill, and left 7.2 mV of residue at fast (block
+   bench). The upper device stays 96 um, which sets the leakage and the
+   injected charge, and the lower one is 192 um. VRAMP leakage is 26 nA at
+   fast (osc bench, limit of the plan 50 nA).
+
+1.16 Bench load held above 5 uA at 1.32 V and -40 C
+   The 0.5/80 um pull-down on RUN drew up to 1.87 uA at 1.32 V and -40 C,
+   more than M7's 1.6 uA at the 5 uA setting, so RUN fell, MST kept feeding
+   B, and the load sat at 6.2 to 6.6 uA whatever the resistor length at every
+   process at 1.32 V, -40 C. The trim then walked the length to 0.1 m. A
+   0.15/80 um pull-down draws 0.16 to 0.53 uA over the 20 combinations,
+   below M7 at 5 uA and above M7's leakage at ff, 125 C, and the current now
+   falls steadily with length from 1 to 200 um everywhere (scratch length
+   scans through the header). A start-up that sensed B with an inverter was
+   tried first and failed hot, because B sits at only 0.11 to 0.2 V at 5 uA
+   and 125 C.
+
+1.17 Bench load step grew to 31% at fast
+   With M5 alone its drain sat up to 0.6 V above M1's when hot, and the step
+   was 22.7% at slow, 27.0% at tt and 31.0% at fast (settle bench runs). A
+   cascode under the step switch (XM5C, gate on B) holds M5's drain at A,
+   and the step is 20.0 to 22.6% at 20 uA (settle bench at tt, slow and
+   fast) and 18.5 to 22.9% over the load sweep.
+
