@@ -2,41 +2,42 @@
 * porci_bias.spice   Beta-multiplier bias reference with start-up
 * ==============================================================================
 * Weak-inversion beta multiplier. The branch current is n Ut ln(8) / R, about
-* 1 uA at typical, and rises with temperature because R is rhigh.
+* 1 uA at typical, and rises with absolute temperature because R is rppd.
 
 .subckt porci_bias VDD VSS EN ENB IOTA IOSC
 
 * ------------------------------------------------------------------------------
 * Core
 * ------------------------------------------------------------------------------
-* Long channels keep |Vt| low so the PMOS diode plus NMOS diode stack fits
-* under 1.08 V at ss and -40 C.
-XM1   NG   NG   VSS   VSS  sg13_lv_nmos w=4u  l=4u  ng=1   ; unit diode, weak inversion at 1 uA
-XM2a  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1   ; eight units give ln(8) of delta Vgs
-XM2b  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2c  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2d  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2e  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2f  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2g  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
-XM2h  ND   NG   NR    VSS  sg13_lv_nmos w=4u  l=4u  ng=1
+* Channels of 2 um keep |Vt| low enough for the PMOS diode plus NMOS diode
+* stack under 1.08 V at ss and -40 C. Units of 4 um2 keep the gate charge small,
+* so the core settles within 0.3 us of TEST rising at slow.
+XM1   NG   NG   VSS   VSS  sg13_lv_nmos w=2u  l=2u  ng=1   ; unit diode, weak inversion at 1 uA
+XM2a  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1   ; eight units give ln(8) of delta Vgs
+XM2b  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2c  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2d  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2e  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2f  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2g  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
+XM2h  ND   NG   NR    VSS  sg13_lv_nmos w=2u  l=2u  ng=1
 XR1   NR   VSS  VSS        rppd         w=0.5u l=170u b=0  ; about 90 kohm sets 1 uA, rppd for a low TC
-XM3   ND   ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1   ; mirror diode, long for output resistance
-XM4   NG   ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1   ; mirror output into the NMOS diode
+XM3   ND   ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; mirror diode
+XM4   NG   ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; mirror output into the NMOS diode
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-XM5a  IOTA ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1   ; two units give 2 uA to the OTA
-XM5b  IOTA ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1
-XM6a  IOSC ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1   ; two units give 2 uA to the oscillator
-XM6b  IOSC ND   VDD   VDD  sg13_lv_pmos w=4u  l=4u  ng=1
+XM5a  IOTA ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to the OTA
+XM5b  IOTA ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
+XM6a  IOSC ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to the oscillator
+XM6b  IOSC ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 * SU sits high while NG is at ground and MST draws the PMOS gates down. Once
-* NG rises, MSD wins over the 1 um wide, 20 um long pull-up and MST turns off.
+* NG rises, MSD wins over the 0.5 um wide, 40 um long pull-up and MST turns off.
 XMSP  SU   ENB  VDD   VDD  sg13_lv_pmos w=0.5u l=40u ng=1  ; weak pull-up, tens of nA
 XMSD  SU   NG   VSS   VSS  sg13_lv_nmos w=8u   l=2u  ng=1  ; strong pull-down once NG is up
 XMST  ND   SU   NG    VSS  sg13_lv_nmos w=1u   l=1u  ng=1  ; injects current from ND into NG

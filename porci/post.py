@@ -92,25 +92,67 @@ def settle():
     emit("t_us", 1e6 * worst)
 
 
-def startup():
-    plot = waveform("startup.raw")
-    t, icopy = plot["time"], plot["i(vhold)"]
-    supply = plot["v(vdd)"][-1]
+def ready_after(plot, t_event, t_end=None, agreement=0.02, tracking=False):
+    """Ready time of the copied current after t_event, once the copy is shown to work.
 
-    # power-up, judged from VDD at 90%
-    t_supply = crossings(t, plot["v(vdd)"], 0.9 * supply, "rise")[0]
-    power_up = ready_time(t, icopy, t_supply, 0.01, t_end=30e-6)
+    The copy must end within agreement of the load current, so a loop or bias
+    that never started, whose copy also settles, gives no figure. With
+    tracking, the ratio of copy to load is judged instead of the copy alone,
+    for a load that still follows a slowly rising supply.
+    """
+    t, icopy, iload = plot["time"], plot["i(vhold)"], plot["i(vload)"]
+    t_end = t[-1] if t_end is None else t_end
+    copy_end = np.interp(t_end, t, icopy)
+    load_end = np.interp(t_end, t, iload)
+    if load_end <= 0 or abs(copy_end / load_end - 1) > agreement:
+        raise PostError("the copy ends at %.4g A against a load of %.4g A" % (copy_end, load_end))
+    if not tracking:
+        return ready_time(t, icopy, t_event, 0.01, t_end=t_end)
+
+    # from the last sample before the event, where the load is already flowing
+    first = max(int(np.searchsorted(t, t_event)) - 1, 0)
+    span = slice(first, None)
+    if np.any(iload[span] <= 0):
+        raise PostError("no load current after the supply reached 90%")
+    return ready_time(t[span], icopy[span] / iload[span], t_event, 0.01, t_end=t_end)
+
+
+def supply_time(plot, fraction=0.9):
+    """Time at which VDD first reaches fraction of its final value."""
+    vdd = plot["v(vdd)"]
+    rises = crossings(plot["time"], vdd, fraction * vdd[-1], "rise")
+    if rises.size == 0:
+        raise PostError("VDD never reaches %g of its final value" % fraction)
+    return rises[0]
+
+
+def startup_figures(short, long):
+    """Ready times after each power-up and after entering test mode, in seconds."""
+    figures = {}
+
+    # power-up in 1 us, judged from VDD at 90% up to TEST falling at 30 us
+    figures["power_up"] = ready_after(short, supply_time(short), t_end=30e-6)
 
     # entering test mode at 50 us
-    rises = crossings(t, plot["v(test)"], 0.5 * supply, "rise")
-    t_test = rises[rises > 40e-6]
-    if t_test.size == 0:
+    level = 0.5 * short["v(vdd)"][-1]
+    rises = crossings(short["time"], short["v(test)"], level, "rise")
+    rises = rises[rises > 40e-6]
+    if rises.size == 0:
         raise PostError("TEST never rises after 40 us")
-    test_mode = ready_time(t, icopy, t_test[0], 0.01)
+    figures["test_mode"] = ready_after(short, rises[0])
 
-    emit("t_power_up_us", 1e6 * power_up)
-    emit("t_test_mode_us", 1e6 * test_mode)
-    emit("t_ready_us", 1e6 * max(power_up, test_mode))
+    # power-up in 1 ms, judged from VDD at 90%. The bench load still rises by
+    # about 2% with the supply after that, so the copy is judged against it.
+    figures["long_ramp"] = ready_after(long, supply_time(long), tracking=True)
+
+    figures["ready"] = max(figures.values())
+    return figures
+
+
+def startup():
+    figures = startup_figures(waveform("startup.raw"), waveform("startup_ramp.raw"))
+    for name in ("power_up", "test_mode", "long_ramp", "ready"):
+        emit("t_%s_us" % name, 1e6 * figures[name])
 
 
 def osc():

@@ -1,10 +1,11 @@
 # ==============================================================================
-# test_post.py   Tests of the convert bench's conversion checks
+# test_post.py   Tests of the conversion and start-up checks
 # ==============================================================================
 
+import numpy as np
 import pytest
 
-from porci.post import LIMIT, expected_code, expected_flag, judge
+from porci.post import LIMIT, PostError, expected_code, expected_flag, judge, startup_figures
 
 WINDOW = 64 * 125e-9
 
@@ -51,3 +52,74 @@ def test_count_slip_and_wrong_flag_are_both_reported():
     expected = expected_code("tt", WINDOW, 50e-6)
     reasons = judge(round(expected), 0, round(expected) + 3, expected, 1)
     assert len(reasons) == 2
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+LOAD = 20e-6
+
+
+def step_copy(t, t_from, t_settled, high):
+    """Copy that reads high from t_from until t_settled, then the load."""
+    return np.where((t >= t_from) & (t < t_settled), high, LOAD)
+
+
+def short_plot(power_up, test_mode, supply=1.2):
+    """1 us ramp, TEST low from 30 to 50 us, copy settling after each event."""
+    t = np.arange(0.0, 70e-6, 5e-9)
+    vdd = supply * np.clip(t / 1e-6, 0.0, 1.0)
+    test = np.where((t > 30e-6) & (t < 50e-6), 0.0, vdd)
+    copy = step_copy(t, 0.0, 0.9e-6 + power_up, 2 * LOAD)
+    copy = np.where(t >= 50e-6, step_copy(t, 50e-6, 50e-6 + test_mode, 3 * LOAD), copy)
+    return {"time": t, "v(vdd)": vdd, "v(test)": test, "i(vhold)": copy, "i(vload)": np.full(t.size, LOAD)}
+
+
+def long_plot(ready, supply=1.2):
+    """1 ms ramp with a load that keeps rising by 2% after VDD reaches 90%."""
+    t = np.arange(0.0, 1.03e-3, 0.1e-6)
+    vdd = supply * np.clip(t / 1e-3, 0.0, 1.0)
+    load = LOAD * (0.8 + 0.2 * vdd / supply)
+    ratio = np.where(t < 0.9e-3 + ready, 1.5, 1.002)
+    return {"time": t, "v(vdd)": vdd, "v(test)": vdd, "i(vhold)": ratio * load, "i(vload)": load}
+
+
+def test_startup_times_each_event():
+    figures = startup_figures(short_plot(1.5e-6, 2.5e-6), long_plot(3e-6))
+    assert figures["power_up"] == pytest.approx(1.5e-6, abs=20e-9)
+    assert figures["test_mode"] == pytest.approx(2.5e-6, abs=20e-9)
+    assert figures["long_ramp"] == pytest.approx(3e-6, abs=0.2e-6)
+    assert figures["ready"] == pytest.approx(3e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("power_up, test_mode", [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_startup_reports_the_slower_event(power_up, test_mode):
+    figures = startup_figures(short_plot(power_up, test_mode), long_plot(0.5e-6))
+    assert figures["ready"] == pytest.approx(4e-6, abs=20e-9)
+
+
+def test_long_ramp_is_judged_against_the_rising_load():
+    # The copy itself moves by about 2% after VDD reaches 90%, but tracks the load
+    figures = startup_figures(short_plot(1e-6, 1e-6), long_plot(0.5e-6))
+    assert figures["long_ramp"] < 1e-6
+
+
+def test_copy_that_never_starts_fails():
+    plot = short_plot(1e-6, 1e-6)
+    plot["i(vhold)"] = np.where(plot["time"] > 1e-6, 0.3 * LOAD, 0.0)
+    with pytest.raises(PostError):
+        startup_figures(plot, long_plot(1e-6))
+
+
+def test_test_mode_that_is_never_entered_fails():
+    plot = short_plot(1e-6, 1e-6)
+    plot["v(test)"] = plot["v(vdd)"].copy()
+    with pytest.raises(PostError):
+        startup_figures(plot, long_plot(1e-6))
+
+
+def test_garbled_copy_fails():
+    plot = short_plot(1e-6, 1e-6)
+    plot["i(vhold)"][100] = np.nan
+    with pytest.raises(ValueError):
+        startup_figures(plot, long_plot(1e-6))
