@@ -97,7 +97,7 @@ let points  = length(high)
 let last    = points - 1
 let before  = points - 2
 let rising  = (high[1,$&last] - high[0,$&before]) gt 0
-let inside  = (time gt tfirst)*(time lt tlast + 1e-12)
+let inside  = (time gt tfirst + 1n)*(time lt tlast + 1n)
 let periods = mean(rising*inside[1,$&last])*(points - 1)
 let expect  = (tlast - tfirst)*icopy/(16.5e-12*0.6)
 let rel     = abs(icopy - iddq)/(0.01*iddq + 0.25e-6)
