@@ -8,7 +8,7 @@ COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
 RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN      := porci_header
+DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: cosim layout layout-plots rules convert crossings load-sweep test pytest signoff clean

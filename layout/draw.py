@@ -54,7 +54,7 @@ GATE_RISE  = 0.55    # Activ top to gate contact centre
 TIE_W      = 0.50
 TIE_GAP    = 0.80    # tie Activ to the first unit's Activ, clears its pSD
 MIN_LENGTH = 0.60    # a lone track or column still meets the minimum area
-TIE_REACH  = 18.0    # unit end to the last tie, inside the 20 um latch-up rule
+TIE_REACH  = 18.0    # farthest Activ from a tie, inside the 20 um latch-up rule
 WELL_ENC   = 0.31    # NWell around p+ Activ
 TIE_ENC    = 0.24    # NWell around n+ Activ
 
@@ -189,8 +189,8 @@ class Drawing:
         of its left strip, gate and right strip. Source and drain tracks run
         below the row, one per net in order of first use, and gate tracks run
         above it. Ties join the substrate (NMOS, to VSS) or the well (PMOS, to
-        the net well) to its track, at the left end and wherever the next unit
-        would end beyond TIE_REACH of the last tie.
+        the net well) to its track, close enough that every unit lies within
+        TIE_REACH of one.
         """
         model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
         tie_net = well if kind == "pmos" else "VSS"
@@ -204,8 +204,8 @@ class Drawing:
         below = {net: result.add(net, y + TRACK_PITCH * (i + 0.5)) for i, net in enumerate(strip_nets)}
         bottom = y + TRACK_PITCH * len(strip_nets) + ROW_GAP
 
-        # units left to right, with a tie first and again before any unit
-        # that would end more than TIE_REACH from the last one
+        # units left to right between ties, which stand at most two reaches
+        # apart so that no part of a unit lies beyond TIE_REACH of a tie
         cursor = x
         ties = []
         placed = []
@@ -214,7 +214,7 @@ class Drawing:
             if cell is None:
                 raise RuntimeError("the kit has no PCell %r" % kind)
             activ = self.extent(cell, "activ")
-            if not ties or cursor + activ.width() - ties[-1] > TIE_REACH:
+            if not ties or cursor + activ.width() - ties[-1] > 2 * TIE_REACH:
                 if ties:
                     cursor += TIE_GAP - gap
                 ties.append(cursor)
@@ -225,6 +225,10 @@ class Drawing:
             placed.append((activ.height(), strips[0], strips[-1], fingers[0], left, gate, right,
                            cursor, cursor + activ.width()))
             cursor += activ.width() + gap
+        if cursor - gap - ties[-1] > TIE_REACH:
+            cursor += TIE_GAP - gap
+            ties.append(cursor)
+            cursor += TIE_W + gap
         right_end = cursor - gap
         height = max(unit[0] for unit in placed)
         top = bottom + height
@@ -250,7 +254,8 @@ class Drawing:
             edges = ties[1:] + [right_end + TIE_GAP]
             for start, end in zip(ties, edges):
                 group = [unit for unit in placed if start < unit[7] < end]
-                self.box("psd", group[0][7] - 0.18, bottom - 0.3, group[-1][8] + 0.18, top + 0.3)
+                if group:
+                    self.box("psd", group[0][7] - 0.18, bottom - 0.3, group[-1][8] + 0.18, top + 0.3)
             self.box("nwell", x - TIE_ENC, bottom - WELL_ENC, right_end + WELL_ENC, top + WELL_ENC)
 
         for tie in ties:

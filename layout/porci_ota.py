@@ -10,14 +10,16 @@ from draw import TRACK_PITCH, VIA_PAD, Drawing, Row
 # Device rows, bottom to top
 # ------------------------------------------------------------------------------
 # Each unit is (w, l, left strip, gate, right strip). The input pair (A on
-# INP, B on INN) and the fold cascodes interleave in common centroid, and the
-# mirror sits between the second-stage units.
+# INP, B on INN) fills two rows that mirror each other, so both halves share
+# one centroid. The mirror's four half units sit the same way in two rows
+# between the second-stage units, and the fold cascodes interleave ABBAAB.
 
-PAIR   = ("7.5u", "12u")
-MIRROR = ("2.5u", "20u")
+PAIR   = ("6u", "15u")
+MIRROR = ("1u", "25u")
 BIAS   = ("1u", "4u")
-CASC   = ("8u", "1u")
+CASC   = ("16u", "2u")
 LOAD   = ("4u", "2u")
+SWITCH = ("0.3u", "0.13u")
 
 
 def pair(side):
@@ -28,36 +30,38 @@ def cascode(side):
     return CASC + (("X", "PC", "F1") if side == "A" else ("Y", "PC", "F2"))
 
 
+def mirror(side):
+    return MIRROR + (("Y", "Y", "VSS") if side == "A" else ("X", "Y", "VSS"))
+
+
+STAGE = MIRROR + ("OUT", "X", "S7")
+
 ROWS = [
-    ("nmos", "input pair", [pair(side) for side in "ABBABAAB"]),
-    ("nmos", "mirror and second stage", [
-        MIRROR + ("OUT", "X", "VSS"),
-        MIRROR + ("OUT", "X", "VSS"),
-        MIRROR + ("Y", "Y", "VSS"),
-        MIRROR + ("X", "Y", "VSS"),
-        MIRROR + ("OUT", "X", "VSS"),
-        MIRROR + ("OUT", "X", "VSS"),
-    ]),
-    ("nmos", "bias and power-down", [
+    ("nmos", [pair(side) for side in "ABBAABBAAB"]),
+    ("nmos", [pair(side) for side in "BAABBAABBA"]),
+    ("nmos", [STAGE] * 2 + [mirror(side) for side in "AB"] + [STAGE] * 2),
+    ("nmos", [STAGE] * 2 + [mirror(side) for side in "BA"] + [STAGE] * 2),
+    ("nmos", [
         BIAS + ("IBIAS", "IBIAS", "VSS"),
+        BIAS + ("TAIL", "IBIAS", "VSS"),
+        BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("PC", "IBIAS", "VSS"),
         BIAS + ("PL", "IBIAS", "VSS"),
+        BIAS + ("PC", "IBIAS", "VSS"),
+        BIAS + ("TAIL", "IBIAS", "VSS"),
+        BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("IBIAS", "IBIAS", "VSS"),
         ("0.5u", "0.5u", "IBIAS", "ENB", "VSS"),
-        ("0.3u", "0.13u", "X", "ENB", "NOX"),
-        ("0.3u", "0.13u", "NOX", "ENB", "VSS"),
-        ("0.3u", "0.13u", "Y", "ENB", "NOY"),
-        ("0.3u", "0.13u", "NOY", "ENB", "VSS"),
+        ("2u", "0.13u", "S7", "EN", "VSS"),
+        SWITCH + ("X", "VSS", "NDX"),
+        SWITCH + ("NDX", "VSS", "VSS"),
+        SWITCH + ("Y", "ENB", "NOY"),
+        SWITCH + ("NOY", "ENB", "VSS"),
     ]),
-    ("pmos", "fold cascodes and replica", [cascode(side) for side in "ABBAAB"] + [
-        CASC + ("SR", "PC", "PC"),
-        CASC + ("SR", "PC", "PC"),
-        CASC + ("SR", "PC", "PC"),
-        CASC + ("SR", "PC", "PC"),
-    ]),
-    ("pmos", "loads and power-down", [
+    ("pmos", [cascode(side) for side in "ABBAAB"] + [CASC + ("SR", "PC", "PC")] * 8),
+    ("pmos", [
         LOAD + ("PL", "PL", "VDD"),
         LOAD + ("OUT", "PL", "VDD"),
         LOAD + ("OUT", "PL", "VDD"),
@@ -65,142 +69,119 @@ ROWS = [
         ("0.5u", "0.5u", "PC", "EN", "VDD"),
         ("0.5u", "0.5u", "PL", "EN", "VDD"),
         ("1u", "0.13u", "OUT", "EN", "VDD"),
+        SWITCH + ("X", "EN", "NOX"),
+        SWITCH + ("NOX", "EN", "VDD"),
+        SWITCH + ("Y", "VDD", "NDY"),
+        SWITCH + ("NDY", "VDD", "VDD"),
     ]),
 ]
 
 # ------------------------------------------------------------------------------
-# Resistors
+# Resistors and capacitor
 # ------------------------------------------------------------------------------
-# Straight rppd segments in series, joined in Metal2 at alternate ends. The
-# fold resistors interleave between dummies. Each entry is (name, width,
-# segment length, segments, first net, last net).
-SEGMENT_LENGTH = 44.0
-RESISTORS = [
-    ("RF", "1u",   "44u",   5, "VDD", ("F1", "F2")),
-    ("RR", "0.5u", "38.5u", 5, "VDD", "SR"),
-    ("RZ", "1u",   "44u",   7, "X",   "CZ"),
+# Straight rppd segments in series, joined in Metal2 at alternate ends. Each
+# chain is (name, width, segment length, segments, first net, last net), and
+# the chains of one group interleave segment by segment. The segment lengths
+# add up to the schematic's resistor.
+RESISTOR_GROUPS = [
+    [("RF1", 2.0, 40.6, 5, "VDD", "F1"), ("RF2", 2.0, 40.6, 5, "VDD", "F2")],
+    [("RR", 1.0, 38.5, 5, "VDD", "SR")],
+    [("RZ", 1.0, 42.0, 11, "X", "CZ")],
 ]
-RES_PITCH = 1.9
+SALICIDE_SPACE = 0.5     # between the PCells' SalBlock, above the 0.42 um rule
+GROUP_SPACE    = 2.0
+HEAD           = 0.28    # head contact centre beyond the body
+
+CAP_SIZE = 40.0
 
 ROW_SPACE = 1.2
 COLUMN_X0 = -1.0
-NETS  = ["VSS", "VDD", "INP", "INN", "OUT", "IBIAS", "EN", "ENB",
-         "TAIL", "F1", "F2", "X", "Y", "PC", "PL", "SR", "CZ"]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "EN", "ENB"]
+PORTS     = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "EN", "ENB"]
 
 
-def draw_resistors(d, x, y):
-    """Interleaved fold resistors, replica and nulling resistor.
-
-    Returns a Row that holds the joining tracks below and above.
-    """
+def resistors(d, x, y):
+    """The resistor block; returns a Row holding its terminal tracks."""
     result = Row(d)
-    chains = {}
+    top = y + max(chain[2] for group in RESISTOR_GROUPS for chain in group)
+    levels = {"bottom": 0, "top": 0}
+
+    def new_track(side):
+        levels[side] += 1
+        if side == "bottom":
+            return y - HEAD - TRACK_PITCH * levels[side]
+        return top + HEAD + TRACK_PITCH * levels[side]
+
+    def stub(centre, head, track_y):
+        d.box("metal1", centre - 0.08, min(head, track_y), centre + 0.08, max(head, track_y))
+        d.via1(centre, track_y)
+
     cursor = x
+    for group in RESISTOR_GROUPS:
+        width = group[0][1]
+        pitch = width + 0.4 + SALICIDE_SPACE
+        centres = {chain[0]: [] for chain in group}
+        for i in range(max(chain[3] for chain in group) * len(group)):
+            chain = group[i % len(group)]
+            if len(centres[chain[0]]) == chain[3]:
+                continue
+            cell = d.layout.create_cell("rppd", "SG13_dev",
+                                        {"w": "%gu" % chain[1], "l": "%gu" % chain[2], "b": "0"})
+            d.top.insert(d.instance(cell, cursor, y))
+            centres[chain[0]].append(cursor + chain[1] / 2)
+            cursor += pitch
+        cursor += GROUP_SPACE
 
-    def segment(width, length):
-        nonlocal cursor
-        cell = d.layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": "0"})
-        d.top.insert(d.instance(cell, cursor, y))
-        centre = cursor + float(width.rstrip("u")) / 2
-        cursor += RES_PITCH
-        return centre
+        for name, width, length, count, first, last in group:
+            spots = centres[name]
+            heads = {"bottom": y - HEAD, "top": y + length + HEAD}
 
-    # fold resistors, A and B alternate
-    name, width, length, count, first, (last_a, last_b) = RESISTORS[0]
-    chains["RF1"] = []
-    chains["RF2"] = []
-    for i in range(2 * count):
-        chains["RF1" if i % 2 == 0 else "RF2"].append(segment(width, length))
-    ends = {"RF1": (first, last_a), "RF2": (first, last_b)}
-    cursor += RES_PITCH
-    for name, width, length, count, first, last in RESISTORS[1:]:
-        chains[name] = [segment(width, length) for i in range(count)]
-        ends[name] = (first, last)
-        cursor += RES_PITCH
+            # joints alternate top and bottom, on one track per side
+            joints = {}
+            for i in range(count - 1):
+                side = "top" if i % 2 == 0 else "bottom"
+                if side not in joints:
+                    joints[side] = new_track(side)
+                for centre in spots[i:i + 2]:
+                    stub(centre, heads[side], joints[side])
+                d.box("metal2", spots[i] - VIA_PAD / 2, joints[side] - 0.15,
+                      spots[i + 1] + VIA_PAD / 2, joints[side] + 0.15)
 
-    lengths = {"RF1": 44.0, "RF2": 44.0, "RR": 38.5, "RZ": 44.0}
-    low_heads = y - 0.28
-    below = {}
-    above = {}
-    level_below = 0
-    level_above = 0
-    for name, centres in chains.items():
-        high_heads = y + lengths[name] + 0.28
-        first, last = ends[name]
-        terminals = []
-
-        # joints alternate top and bottom, each on a track of its own
-        for i in range(len(centres) - 1):
-            top = i % 2 == 0
-            if top:
-                key = (name, "top")
-                if key not in above:
-                    level_above += 1
-                    above[key] = y + 44.0 + 0.28 + TRACK_PITCH * level_above
-                track_y = above[key]
-                head = high_heads
-            else:
-                key = (name, "bottom")
-                if key not in below:
-                    level_below += 1
-                    below[key] = low_heads - TRACK_PITCH * level_below
-                track_y = below[key]
-                head = low_heads
-            for centre in centres[i:i + 2]:
-                d.box("metal1", centre - 0.08, min(head, track_y), centre + 0.08, max(head, track_y))
-                d.via1(centre, track_y)
-            d.box("metal2", centres[i] - VIA_PAD / 2, track_y - 0.15, centres[i + 1] + VIA_PAD / 2, track_y + 0.15)
-
-        # terminals on the nets' tracks
-        terminals.append((centres[0], low_heads, first, "bottom"))
-        end_top = (len(centres) - 1) % 2 == 0
-        terminals.append((centres[-1], high_heads if end_top else low_heads, last,
-                          "top" if end_top else "bottom"))
-        for centre, head, net, side in terminals:
-            key = (net, side)
-            if side == "top":
-                if key not in above:
-                    level_above += 1
-                    above[key] = y + 44.0 + 0.28 + TRACK_PITCH * level_above
-                track_y = above[key]
-            else:
-                if key not in below:
-                    level_below += 1
-                    below[key] = low_heads - TRACK_PITCH * level_below
-                track_y = below[key]
-            d.box("metal1", centre - 0.08, min(head, track_y), centre + 0.08, max(head, track_y))
-            d.via1(centre, track_y)
-            track = next((t for t in result.tracks if t.net == net and t.y == track_y), None)
-            if track is None:
-                track = result.add(net, track_y)
-            track.reach(centre)
+            # terminals on tracks that the columns join
+            ends = [(spots[0], "bottom", first), (spots[-1], "top" if count % 2 else "bottom", last)]
+            for centre, side, net in ends:
+                track = next((t for t in result.tracks if t.net == net and t.side == side), None)
+                if track is None:
+                    track = result.add(net, new_track(side))
+                    track.side = side
+                stub(centre, heads[side], track.y)
+                track.reach(centre)
+    result.right = cursor
     return result
 
 
-def draw_capacitor(d, x, y, size, top_net, bottom_net):
-    """MIM capacitor, both plates brought down to Metal2 tracks on its left.
+def capacitor(d, x, y, top_net, bottom_net):
+    """MIM capacitor with both plates brought down to Metal2 tracks on its left.
 
     The top plate leaves through a TopMetal1 tab and TopVia1 to a Metal5
-    island, the bottom plate through a Metal5 tab. Returns a Row.
+    island, the bottom plate through a Metal5 tab.
     """
-    cell = d.layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % size, "l": "%gu" % size})
+    cell = d.layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
     d.top.insert(d.instance(cell, x, y))
     result = Row(d)
 
     # bottom plate
-    tab_y = y + 2.0
-    d.box("metal5", x - 2.6, tab_y - 0.5, x, tab_y + 0.5)
-    d.via_stack(x - 2.0, tab_y, 5)
-    result.add(bottom_net, tab_y).reach(x - 2.0)
+    tab = y + 2.0
+    d.box("metal5", x - 2.6, tab - 0.5, x, tab + 0.5)
+    d.via_stack(x - 2.0, tab, 5)
+    result.add(bottom_net, tab).reach(x - 2.0)
 
     # top plate
-    tab_y = y + 6.0
-    d.box("topmetal1", x - 3.8, tab_y - 1.0, x + 1.0, tab_y + 1.0)
-    d.box("topvia1", x - 3.0 - 0.21, tab_y - 0.21, x - 3.0 + 0.21, tab_y + 0.21)
-    d.box("metal5", x - 3.5, tab_y - 0.5, x - 2.5, tab_y + 0.5)
-    d.via_stack(x - 3.0, tab_y, 5)
-    result.add(top_net, tab_y).reach(x - 3.0)
+    tab = y + 6.0
+    d.box("topmetal1", x - 3.8, tab - 1.0, x + 1.0, tab + 1.0)
+    d.box("topvia1", x - 3.21, tab - 0.21, x - 2.79, tab + 0.21)
+    d.box("metal5", x - 3.5, tab - 0.5, x - 2.5, tab + 0.5)
+    d.via_stack(x - 3.0, tab, 5)
+    result.add(top_net, tab).reach(x - 3.0)
     return result
 
 
@@ -209,23 +190,31 @@ def draw(gds, png):
 
     rows = []
     y = 0.0
-    for kind, label, units in ROWS:
+    for kind, units in ROWS:
         row = d.row(kind, 0.0, y, units, well="VDD")
         rows.append(row)
         y = row.box.top + ROW_SPACE
 
-    resistors = draw_resistors(d, 0.0, y + 10.0)
-    rows.append(resistors)
-    rows.append(draw_capacitor(d, 52.0, y + 10.0, 28.3, "CZ", "OUT"))
+    block = resistors(d, 0.0, y + 6.0)
+    rows.append(block)
+    rows.append(capacitor(d, block.right + 6.0, y + 6.0, "CZ", "OUT"))
 
-    for i, net in enumerate(NETS):
-        x = COLUMN_X0 - TRACK_PITCH * i
+    # a Metal3 column for every net with more than one track, and every port
+    nets = []
+    for row in rows:
+        nets += [track.net for track in row.tracks if track.net not in nets]
+    x = COLUMN_X0
+    for net in nets:
+        count = sum(1 for row in rows for track in row.tracks if track.net == net)
+        if count < 2 and net not in PORTS:
+            continue
         low, high = d.column(x, net, rows)
         if net in PORTS:
             d.pin("metal3", net, x - 0.15, high - 1.0, x + 0.15, high)
+        x -= TRACK_PITCH
+
     for row in rows:
         row.finish()
-
     d.write(gds, png)
 
 

@@ -76,21 +76,28 @@ XM4C   Y      PC     F2     VDD   sg13_lv_pmos  w=16u   l=2u    ng=1   $ cascode
 * The mirror and the second stage share one unit at one current density, so X
 * rests on Y at every corner. The 25 um length trades the mirror's offset
 * against its pole and the second stage's, which set the loop's phase margin.
-XM5    Y      Y      VSS    VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ mirror diode, strong inversion for a low gm
-XM6    X      Y      VSS    VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ mirror output, as M5
+* Each side of the mirror is two half units, drawn ABBA in common centroid.
+XM5A   Y      Y      VSS    VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ mirror diode, strong inversion for a low gm
+XM5B   Y      Y      VSS    VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M5A
+XM6A   X      Y      VSS    VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ mirror output, as M5A
+XM6B   X      Y      VSS    VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M6A
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-XM7A   OUT    X      S7     VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ unit of M5 at its current, four for 3.4 uA
-XM7B   OUT    X      S7     VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ as M7A
-XM7C   OUT    X      S7     VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ as M7A
-XM7D   OUT    X      S7     VSS   sg13_lv_nmos  w=2u    l=25u   ng=1   $ as M7A
+XM7A   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ mirror unit at its current, eight for 3.4 uA
+XM7B   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7C   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7D   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7E   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7F   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7G   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
+XM7H   OUT    X      S7     VSS   sg13_lv_nmos  w=1u    l=25u   ng=1   $ as M7A
 XM8A   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit, three for 3.4 uA
 XM8B   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
 XM8C   OUT    PL     VDD    VDD   sg13_lv_pmos  w=4u    l=2u    ng=1   $ load unit
 XRZ    X      CZ     VSS          rppd          w=1u    l=462u  b=0    $ 120 kohm, zero near 0.9 MHz lifts the phase at 50 uA
-XCC    CZ     OUT                 cap_cmim      w=36.5u l=36.5u        $ 2 pF Miller capacitor
+XCC    CZ     OUT                 cap_cmim      w=40u   l=40u          $ 2.4 pF Miller capacitor, keeps 60 deg with the drawn wiring
 
 * ------------------------------------------------------------------------------
 * Power-down
