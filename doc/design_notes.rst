@@ -49,14 +49,26 @@ bench around the block alone, which is not kept in the project.
    5 uA, slow 50 uA and tt 50 uA), below the 70 dB aimed at for the OTA
    alone.
 
-1.5 Start-up after entering test mode is 6.3 us at slow
-   The copy settles 6.26 us after TEST rises at slow (whole run, limit 5 us).
-   Off mode holds the OTA's first-stage output X at 0 V. On entering test
-   mode X must charge through the Miller cap and 200 um2 of second-stage gate
-   before MK conducts, which took about 1 us of the 3.9 us at fast
-   (transient of the test-mode entry, fast). The slow case was not traced. The row stays open in
-   ``signoff/pending``. A pre-bias of X in off mode or a slew boost is the
-   next step.
+1.5 Start-up after entering test mode was 6.3 us at slow
+   The copy settled 6.26 us after TEST rose at slow (whole run of the first
+   cut, limit 5 us). Off mode held the OTA's first-stage output X at 0 V, so
+   on entering test mode the loop approached from the side where MK is off.
+   There the input error is at most the header drop (27 mV at 20 uA) and the
+   copy crept in. Off mode now parks X at VDD, opens a source switch under
+   M7 and still pulls OUT to VDD. On entering test mode M7 first pulls OUT
+   low, the loop comes in from the side where MK conducts too much, and the
+   large input error slews it. X and Y each carry one PMOS and one NMOS
+   two-device stack, one switching and one held off, so their leakage stays
+   equal at 125 C (removing all of them moved the copy error at fast, 5 uA
+   by under 1%, scratch copy bench). The cascode gate PC then set the pace
+   (3.9 us at slow): 640 um2 of 16u/4u cascode and replica gate were
+   discharged by one 0.7 uA sink. The units became 16u/2u with two sink
+   units and eight replica units (3.0 us), and the bias core's 4u/4u units
+   became 2u/2u, which settle in 0.3 us instead of 0.75 us at slow. The
+   startup bench now reads 2.63, 3.31 and 2.03 us at tt, slow and fast with
+   the header and OTA extracted (bench runs of startup). For 0.1 to 0.5 us
+   after TEST rises the copy reads 130 to 210 uA, because MK conducts hard
+   until the loop catches up.
 
 1.6 Copy error with the ramp running was overestimated
    The first cut estimated the copy 1.5% high at tt, 20 uA with the
@@ -227,4 +239,115 @@ bench around the block alone, which is not kept in the project.
    cascode under the step switch (XM5C, gate on B) holds M5's drain at A,
    and the step is 20.0 to 22.6% at 20 uA (settle bench at tt, slow and
    fast) and 18.5 to 22.9% over the load sweep.
+
+1.18 Copy-error sigma of 1.85% had no margin
+   The one-sided 95% bound of a sigma from 30 samples is 1.28 times the
+   estimate, so 1.85% could not be told from 2%. Mismatch runs of the copy
+   bench at tt, 20 uA, 30 samples, each on scratch netlists with the kit's
+   mm_ok=0 on every device but one group, gave the budget below. The largest
+   terms were the mirror and the fold cascodes, not the cascodes alone. The
+   pair now carries four times the cascode current (tail of six units,
+   7 uA), so the mirror and cascode offsets are divided by a larger
+   transconductance. The pair is ten plus ten 6u/15u units (900 um2 a
+   side), the fold resistors are 26 kohm (2u by 203u), and the cascodes and
+   replica are 16u/2u units.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device group
+        - Sigma before, %
+        - Sigma after, %
+      * - input pair
+        - 1.01
+        - 0.65
+      * - fold resistors
+        - 0.46
+        - 0.27
+      * - fold cascodes
+        - 1.18
+        - 0.50
+      * - NMOS mirror
+        - 1.36
+        - 0.68
+      * - second stage (M7, M8)
+        - 0.021
+        - 0.011
+      * - tail and bias (OTA tail, bias diodes, replica, porci_bias)
+        - 0.18
+        - 0.080
+      * - header MS and MC
+        - 0.244
+        - 0.244
+      * - MK
+        - 0.0006
+        - 0.0003
+      * - others (power-down, RZ, Cc, MB, inverter, oscillator, bench load)
+        - 0.0001
+        - 0.0004
+      * - all groups together
+        - 1.85
+        - 0.84
+
+   The groups are not independent in 30 samples, so their root sum of
+   squares (2.14% before, 1.13% after) exceeds the whole. The budget was
+   measured on the schematic before the mirror was split into half units
+   for the layout (note 3.2).
+
+1.19 Mirror length against phase margin and offset
+   A 40 um mirror put its pole near 0.4 MHz and the loop's margin at fast,
+   50 uA fell to 48 deg. A 30 um mirror beside a 20 um second stage set X
+   24 mV below Y at fast and the copy error at fast, 5 uA to 0.57 of the
+   limit. The mirror and M7 now share one 25 um unit at one current density,
+   with the cascode current per unit matched to M7 by the fold resistor
+   length, so X rests within 4 mV of Y at tt, slow and fast (scratch loop
+   and copy runs).
+
+1.20 A larger nulling resistor left a slow doublet
+   Slow settling went from 2.01 to 2.45 us as RZ went from 120 to 160 kohm,
+   and 220 kohm gave 23 deg at tt, 50 uA (settle and loop bench runs). RZ is
+   120 kohm.
+
+2.8 Start-up after a 1 ms supply ramp read 25 to 41 us
+   The bench load follows VDD and still rises 2.3% between 90% and 100% of
+   the supply, so the copy, judged against its own final value, never
+   settled within 1% before the ramp ended. The 1 ms case judges the copy
+   over the load current instead, still timed from VDD at 90%, and the
+   copy tracks the load within 1% by then at every corner (startup bench).
+
+2.9 Held ramp fights the reset switch in off mode
+   Benches that hold VRAMP with a source through off mode (startup, and mode
+   before TEST rises) drive the oscillator's reset switch, which holds VRAMP
+   at ground in off mode, so the source delivers about 17.6 mA at fast. No
+   figure uses that current, and the copy is judged only in test mode. In
+   the same run the supply drew about 28 uA more than the load in off mode
+   at fast. No row measures off-mode supply current and its cause was not
+   traced (startup bench rerun at fast with the sources saved, made while
+   the OTA was reworked).
+
+3. Layout
+=========
+
+3.1 First OTA floorplan broke latch-up and spacing rules
+   The kit's DRC on the first OTA rows found N+ and P+ Activ more than 20 um
+   from a tie (LU.b, LU.a), pSD notches of 0.24 um between PMOS units
+   (pSD.b), SalBlock 0.40 um apart between resistor segments (Sal.b) and
+   lone via pads under the minimum metal area. Ties now repeat so that no
+   Activ lies more than 18 um from one, one pSD covers each group of PMOS
+   units between ties, resistor segments stand 0.5 um apart at the
+   SalBlock, and lone tracks, columns and stacked pads meet the minimum area.
+
+3.2 Drawn OTA wiring cost 8 deg of loop margin
+   With the OTA extracted the copy loop's margin at ff, 1.08 V, 125 C,
+   50 uA fell from 63.2 to 55.2 deg, against the 55 deg limit (loop bench at
+   the crossings, schematic and extracted). Removing every wiring capacitor
+   of the extracted OTA restored 63.8 deg. The largest terms were OUT
+   (4.5 deg, 137 fF of wiring, the capacitor's bottom plate among it) and X
+   (3.3 deg, 190 fF), then Y (1.2 deg) and the fold nodes (0.6 deg)
+   (scratch reruns of that deck). The Miller capacitor went from 2.0 to
+   2.4 pF, which gave 63.9 deg there. The loop's margin with both blocks
+   extracted is now 67.3 deg at fast, 50 uA. The price is settling, 2.29 us
+   at slow against the 2 us stretch (loop and settle bench runs). The
+   mirror and second stage were split into 1u/25u half units, so that the
+   mirror sits in common centroid over two rows.
 

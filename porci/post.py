@@ -21,12 +21,14 @@ from .raw import read_raw
 # ------------------------------------------------------------------------------
 # Nominal oscillator transfer
 # ------------------------------------------------------------------------------
-# Q and td of the osc bench at each locked corner (schematic). The tt pair is
-# the datasheet's nominal transfer f = I / (Q + I td).
+# Q and td of the osc bench at each locked corner (schematic), typed from the
+# whole run of signoff/porci.toml in which the header and OTA were first
+# simulated extracted. The tt pair is the datasheet's nominal transfer
+# f = I / (Q + I td). The real-number model's fit will replace this table.
 OSC_BENCH = {
-    "tt":   (10.19e-12, 7.02e-9),
-    "slow": (11.00e-12, 13.45e-9),
-    "fast": (9.27e-12,  6.56e-9),
+    "tt":   (9.694e-12,  3.301e-9),
+    "slow": (10.726e-12, 4.506e-9),
+    "fast": (8.606e-12,  4.183e-9),
 }
 
 WINDOW_CYCLES = 64

@@ -19,7 +19,8 @@ def test_expected_code_follows_the_corner():
     # Slow has the largest Q and td, so it reads lowest
     codes = [expected_code(corner, WINDOW, 50e-6) for corner in ("slow", "tt", "fast")]
     assert codes == sorted(codes)
-    assert codes[1] == pytest.approx(37.9, abs=0.2)
+    # 64 cycles at 8 MHz, 50 uA against 9.694 pC and 3.301 ns
+    assert codes[1] == pytest.approx(40.57, abs=0.01)
 
 
 def test_expected_flag_sits_between_20_and_50_ua():
