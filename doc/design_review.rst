@@ -129,3 +129,81 @@ with their disposition.
        the next accepted edge.
      - logic_bench, start held high past done (not built yet, listed in
        ``signoff/pending``)
+
+3. Review of the first cut
+==========================
+
+The landed first cut was rerun on a clean clone and its decks were rerun
+with internal nodes saved. The table gives the eight faults found, their
+fix and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The trim restored VTH from a ``.csparam``, which ngspice evaluates
+       again at every ``reset``, so every bench ran with VTH at 1.5 V and
+       the power row was measured with the ramp at 1.04 V.
+     - high
+     - The threshold is kept in the const plot and restored from there. The
+       power and convert benches print no figure unless the OSC periods
+       agree with Q / Icopy and the copy is within 3% of IDDQ.
+     - power (power bench), function (convert bench), copy_error
+       (running-ramp case)
+   * - 14
+     - Start-up after entering test mode took 6.26 us at slow, because off
+       mode held the OTA's X node at 0 V and the loop crept in from the
+       side where MK is off.
+     - high
+     - X is parked at VDD with M7's source open, the cascode gate and bias
+       core settle faster, and the startup bench adds a 1 ms supply ramp.
+     - startup (startup bench), make crossings
+   * - 15
+     - Oscillator dead time of 7.0 ns at tt and 13.5 ns at slow, and 1.01%
+       nonlinearity at ss, 1.08 V, -40 C with bcs passives.
+     - high
+     - Rebuilt comparator with a mirrored second stage, a reset timer that
+       follows the MOS corner, and no solver shunt.
+     - osc_nonlinearity (osc bench), make crossings
+   * - 16
+     - A 10 fF and 1 Tohm solver shunt on every node slowed the
+       comparator's smallest nodes.
+     - medium
+     - Shunt removed. The bench load's floating node is gone, and tighter
+       truncation and node tolerances (trtol 1, vntol 0.1 uV) stop the
+       solver failures at comparator decisions.
+     - every row of the whole run, none with a solver shunt
+   * - 17
+     - Copy-error sigma of 1.85% from 30 samples has a 95% bound of 2.4%,
+       over the 2% limit.
+     - medium
+     - Offset budget by device group from mm_ok runs, pair at four times
+       the cascode current, larger pair, cascode and fold resistor units.
+     - copy_sigma (copy bench, 30 samples), design notes 1.18
+   * - 18
+     - The dynamic copy error was estimated at 1.5% from a sample mean of
+       VMON - VCOPY, which overweights the reset kicks.
+     - medium
+     - The copy bench runs the oscillator and averages MK's drain current
+       over whole periods. copy_error takes the worst of three cases.
+     - copy_error (copy bench, every corner and load)
+   * - 19
+     - The bench load stayed 30% above 5 uA at 1.32 V, -40 C, and the trim
+       walked the resistor to 0.1 m.
+     - medium
+     - Weaker start-up pull-down, cascoded step device, trim bounded to 1
+       to 200 um with the reason printed when iload is out of reach.
+     - make load-sweep (design notes section 4), every row that names iload
+   * - 20
+     - Each corner's Q and td were typed into the convert bench's checks
+       from an earlier osc run and went stale.
+     - low
+     - Retyped from the whole run with the header and OTA extracted, with
+       the run named beside them. The real-number model's fit replaces them.
+     - function (convert bench, every corner), tests/test_post.py
