@@ -153,13 +153,8 @@ class Drawing:
         cell = self.layout.create_cell(kind, "SG13_dev", values)
         if cell is None:
             raise RuntimeError("the kit has no PCell %r" % kind)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-        strips = sorted({round((box.left + box.right) / 2, 4)
-                         for box in self._boxes(cell, "metal1")})
-        fingers = sorted({(round(box.left, 4), round(box.right, 4))
-                          for box in self._boxes(cell, "poly")})
-        return [x + s for s in strips], [(x + a, x + b) for a, b in fingers]
+        self.top.insert(self.instance(cell, x, y))
+        return self._strips(cell, x)
 
     def _boxes(self, cell, layer):
         dbu = self.layout.dbu
@@ -305,9 +300,10 @@ class Drawing:
 class Track:
     """One Metal2 track, drawn between the outermost points that use it."""
 
-    def __init__(self, net, y):
+    def __init__(self, net, y, side=None):
         self.net = net
         self.y = y
+        self.side = side
         self.xs = []
 
     def reach(self, x):
@@ -322,13 +318,10 @@ class Row:
         self.tracks = []
         self.box = None
 
-    def add(self, net, y):
-        track = Track(net, y)
+    def add(self, net, y, side=None):
+        track = Track(net, y, side)
         self.tracks.append(track)
         return track
-
-    def track(self, net, which=0):
-        return [track for track in self.tracks if track.net == net][which]
 
     def finish(self):
         for track in self.tracks:

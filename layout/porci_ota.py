@@ -151,8 +151,7 @@ def resistors(d, x, y):
             for centre, side, net in ends:
                 track = next((t for t in result.tracks if t.net == net and t.side == side), None)
                 if track is None:
-                    track = result.add(net, new_track(side))
-                    track.side = side
+                    track = result.add(net, new_track(side), side)
                 stub(centre, heads[side], track.y)
                 track.reach(centre)
     result.right = cursor

@@ -33,65 +33,91 @@ capacitor of the oscillator.
                                     └──► comparator (VTH) ──► OSC ──► porci_conv ──► code[9:0], flag, done
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter |
-| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair |
-| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable |
-| porci_osc | netlist/porci_osc.spice | 16 pF ramp, comparator, one-shot, stacked reset switch |
-| porci | netlist/porci.spice | analog top with estimated wire loads |
-| porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag and done |
+The table lists the blocks. The header and the OTA are drawn from the kit's
+PCells by the scripts named, and every bench simulates them extracted
+(capacitance only). The bias and the oscillator are simulated from their
+schematics with estimated wire loads.
+
+| Block | File | Contents | Layout |
+|---|---|---|---|
+| porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter | layout/porci_header.py, 494 um2 |
+| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor | layout/porci_ota.py, 26,190 um2 |
+| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable | schematic |
+| porci_osc | netlist/porci_osc.spice | 16 pF ramp, two-stage comparator, one-shot, stacked reset switch | schematic |
+| porci | netlist/porci.spice | analog top with estimated wire loads between blocks | schematic |
+| porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag and done | RTL |
 
 ## 2. Results
 
-The table gives the schematic results of the whole run `signoff run
-signoff/porci.toml` at the three locked corners (tt 1.2 V 27 C, slow ss
-1.08 V -40 C, fast ff 1.32 V 125 C). No block is drawn yet, so every figure
-is from the schematic with estimated wire loads.
+The table gives the results of the whole run `signoff run signoff/porci.toml`
+at the three locked corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff
+1.32 V 125 C), with the header and OTA extracted and the bias and oscillator
+from the schematic. signoff calls such a run schematic, because two blocks
+are not drawn yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| copy_error, copy error over (1% + 0.25 uA) | at most 1 | 0.164 | fast, 5 uA | met |
-| copy_sigma, copy error sigma at 20 uA, 30 samples | at most 2% | 1.85% | tt | met |
-| mode_change, monitored current change between modes | at most 0.5% | 0.00004% | slow, 5 uA | met |
+| copy_error, copy error over (1% + 0.25 uA) | at most 1 | 0.076 | fast, 20 uA | met |
+| copy_sigma, copy error sigma at 20 uA, 30 samples | at most 2% | 1.40% | tt | met |
+| mode_change, monitored current change between modes | at most 0.5% | 0.00005% | slow, 20 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
-| settling, 20% step from 20 uA | at most 5 us | 1.61 us | slow | met |
-| phase_margin, at 5 and 50 uA | at least 55 deg | 64.3 deg | fast, 50 uA | met |
-| osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.93% | slow | met |
-| power, analog part | at most 100 uW | 39.8 uW | tt, 50 uA | met |
-| startup, after power-up or entering test mode | at most 5 us | 6.26 us | slow | missed, pending |
+| settling, 20% step from 20 uA | at most 5 us | 2.29 us | slow | met |
+| phase_margin, at 5 and 50 uA | at least 55 deg | 67.3 deg | fast, 50 uA | met |
+| osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.35% | slow | met |
+| power, analog part | at most 100 uW | 59.2 uW | tt, 50 uA | met |
+| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.31 us | slow | met |
 | function, wrong code or flag, 64-cycle window | 0 | 0 | every corner and load | met |
-| function_tt, code against nominal gain | at most 3 LSB | 1.06 LSB | tt, 50 uA | met |
+| function_tt, code against nominal gain | at most 3 LSB | 0.43 LSB | tt, 50 uA | met |
 | copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.025% | tt | met (stretch) |
-| settling_stretch | at most 2 us | 1.61 us | slow | met (stretch) |
+| settling_stretch | at most 2 us | 2.29 us | slow | missed (stretch) |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | not built, pending |
 
-Rows that are missed or not built yet are listed with their reasons in
-`signoff/pending`, which CI prints.
+The drawn blocks have configurations of their own, which run the kit's DRC,
+signoff's LVS and one row each on the extracted block alone. Both pass DRC
+with no violation and match their schematics.
+
+| Configuration | Row | Limit | Worst | Status |
+|---|---|---|---|---|
+| signoff/porci_header.toml | copy_ratio, copy to sense ratio error at 5 uA, drains held equal | -0.2 to 0.2% | -0.022%, fast | met |
+| signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load | at least 72 dB | 78.8 dB, fast | met |
+
+The stretch settling row was lost when the Miller capacitor grew to keep the
+loop's margin with the drawn wiring (design notes 3.2). Rows that are missed
+or not built yet are listed with their reasons in `signoff/pending`, which CI
+prints. `make crossings` runs each block's shortest bench at the corner
+crossings and writes doc/crossings.rst.
 
 ## 3. Set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim and the IHP SG13G2 kit under `PDK_ROOT`,
-Icarus Verilog 13, GNU make and Python 3.11. `.ci/run` makes a virtual
-environment under `build/` with numpy, scipy and pytest.
+Magic and Netgen (which signoff's LVS uses), Icarus Verilog 13, GNU make and
+Python 3.11. `.ci/run` makes a virtual environment under `build/` with
+numpy, scipy, pytest and the klayout module, which runs the kit's PCells for
+the layout scripts.
 
 | Command | What it does |
 |---|---|
 | `make convert` | the whole circuit converts 5, 20 and 50 uA at typical and prints the codes |
-| `make test` | pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, then the open items |
+| `make layout` | draws the header and the OTA into build/layout/ |
+| `make rules` | the project's own LU.b and wide-line spacing measures on the drawn blocks |
+| `make test` | pytest, the rule measures, then `signoff run` on each configuration in `signoff/`, then the open items |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst |
+| `make load-sweep` | the bench load trimmed at 5 to 60 uA over 20 combinations of process, supply and temperature, outside CI |
+| `make layout-plots` | the layout pictures in doc/ |
 
 Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 4. Conversion
 
 The nominal transfer is f = I / (Q + I td). The osc bench of the whole run
-gives Q = 10.19 pC and td = 7.02 ns at typical (schematic), so the 64-cycle window at 8 MHz reads
-about 3.9, 15.5 and 37.9 at 5, 20 and 50 uA. The convert bench releases rst_n
-5 us after TEST rises and raises start one clk cycle later. A rising edge of
-start, sampled on clk while idle, begins one conversion. Start is ignored
-while busy, a start held through reset starts nothing, and done stays high
-until the next accepted edge.
+gives Q = 9.69 pC and td = 3.30 ns at typical (schematic oscillator), so the
+64-cycle window at 8 MHz reads about 4.1, 16.4 and 40.6 at 5, 20 and 50 uA,
+and the 1024-cycle window about 66, 262 and 649. The convert bench releases
+rst_n 5 us after TEST rises and raises start one clk cycle later. A rising
+edge of start, sampled on clk while idle, begins one conversion. Start is
+ignored while busy, a start held through reset starts nothing, and done stays
+high until the next accepted edge.
 
 The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA stays
 below the 1023 saturation. Slower clocks, down to 1 MHz, may use the 64-cycle
