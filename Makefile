@@ -54,7 +54,7 @@ crossings:
 # ------------------------------------------------------------------------------
 # Bench load trim and start-up over process, supply and temperature
 # ------------------------------------------------------------------------------
-# About 5 minutes on two cores, so it stays out of 'make test'.
+# About 5 minutes on two cores (JOBS sets them), so it stays out of 'make test'.
 load-sweep:
 	$(PYTHON) bench/load_sweep.py
 

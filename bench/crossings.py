@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG  = "bench/crossings.toml"
@@ -109,9 +110,10 @@ def write(results):
         "1. Crossings",
         "============",
         "",
-        "Each block's shortest bench was run once by ``make crossings`` on the",
-        "schematic, at the slow corner and at three crossings that the",
-        "specification's ranges allow. The crossings are these.",
+        "Each block's shortest bench was run once by ``make crossings``, with the",
+        "header and OTA extracted and the bias and oscillator from the schematic,",
+        "at the slow corner and at three crossings that the specification's",
+        "ranges allow. The crossings are these.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -156,11 +158,14 @@ def write(results):
 
 
 def main():
-    jobs = int(os.environ.get("JOBS", "8"))
+    # the corners run side by side, each on its share of the cores
+    jobs = max(1, int(os.environ.get("JOBS", "8")) // len(CORNERS))
     spec = limits()
     results = []
     for block, bench in BENCHES:
-        rows = [row for corner in CORNERS for row in simulate(bench, corner, jobs)]
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            found = pool.map(lambda corner: simulate(bench, corner, jobs), CORNERS)
+        rows = [row for rows in found for row in rows]
         table = worst(rows, spec)
         names = [name for name, row in spec.items() if row["figure"].startswith(bench + ".")]
         for name in names:

@@ -72,7 +72,7 @@ def main():
     command = ["signoff", "sim", CONFIG, "load",
                "--corner", ",".join(corner["name"] for corner in table),
                "--at", "iload=" + ",".join("%g" % load for load in LOADS),
-               "-j", "2", "--out", OUT]
+               "-j", os.environ.get("JOBS", "2"), "--out", OUT]
     runs = os.path.join(OUT, "spec", "load")
 
     # no result of an earlier sweep may stand in for a run that failed

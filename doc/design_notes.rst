@@ -6,12 +6,15 @@
 Porci design notes
 ===================
 
-Each note below records a failure met while building the first cut, its
-cause and the fix. Every figure is from the schematic. A figure marked
-(whole run) comes from ``signoff run signoff/porci.toml`` on the committed
-design, one marked (bench run) from a single ``signoff sim`` run of the named
-project bench while designing, and one marked (block bench) from a scratch
-bench around the block alone, which is not kept in the project.
+Each note below records a failure met while building the first cut or
+closing its corners and drawing its core, with its cause and the fix. A
+figure marked (whole run) comes from ``signoff run signoff/porci.toml`` on
+the committed design, one marked (bench run) from a single ``signoff sim``
+run of the named project bench while designing, and one marked (block bench)
+or (scratch) from a scratch bench or netlist, which is not kept in the
+project. Figures are from the schematic, except that runs made after the
+header and OTA were drawn simulate those two blocks extracted (capacitance
+only), as notes 1.5, 1.7 and 3.2 say where it matters.
 
 1. Circuits
 ===========
@@ -291,8 +294,13 @@ bench around the block alone, which is not kept in the project.
 
    The groups are not independent in 30 samples, so their root sum of
    squares (2.14% before, 1.13% after) exceeds the whole. The budget was
-   measured on the schematic before the mirror was split into half units
-   for the layout (note 3.2).
+   measured on the schematic before the mirror and second stage were split
+   into half units for the layout (note 3.2). The whole run after the split,
+   with the header and OTA extracted, gives 1.40% from the same 30 seeds,
+   below the 1.5% aimed at, and its 95% bound of 1.80% is inside the limit.
+   The half units' width mismatch, which the kit draws per instance and
+   which weighs twice as much at half the width, is the likely cause of the
+   rise. It was not separated by its own mm_ok runs.
 
 1.19 Mirror length against phase margin and offset
    A 40 um mirror put its pole near 0.4 MHz and the loop's margin at fast,
@@ -351,3 +359,145 @@ bench around the block alone, which is not kept in the project.
    mirror and second stage were split into 1u/25u half units, so that the
    mirror sits in common centroid over two rows.
 
+4. Bench load sweep
+===================
+
+``make load-sweep`` trims the bench load through the header at 5, 20, 50 and
+60 uA at the 20 combinations of tt, ss, ff, sf and fs with 1.08 and 1.32 V and
+-40 and 125 C, typical passives, then closes the step switch and starts the
+load again from a 1 ms supply ramp and from the zero-current state. All 80
+cases reached iload within 1%, and both restarts ended within 0.001% of the
+trimmed current in every case (sweep run on the committed design, schematic
+bias and oscillator, drawn header and OTA). The table gives, for each
+combination, the worst trim error over the four loads and the range of the
+20% step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - VDD, V
+     - Temperature, C
+     - Worst error, %
+     - At, uA
+     - Step, %
+   * - tt
+     - 1.08
+     - -40
+     - +0.264
+     - 20
+     - 19.2 to 20.8
+   * - tt
+     - 1.08
+     - 125
+     - +0.030
+     - 60
+     - 21.5 to 22.4
+   * - tt
+     - 1.32
+     - -40
+     - -0.358
+     - 50
+     - 18.8 to 21.4
+   * - tt
+     - 1.32
+     - 125
+     - +0.272
+     - 20
+     - 21.2 to 22.6
+   * - ss
+     - 1.08
+     - -40
+     - +0.368
+     - 50
+     - 18.9 to 20.1
+   * - ss
+     - 1.08
+     - 125
+     - +0.066
+     - 50
+     - 21.3 to 22.0
+   * - ss
+     - 1.32
+     - -40
+     - +0.072
+     - 5
+     - 18.5 to 21.0
+   * - ss
+     - 1.32
+     - 125
+     - +0.019
+     - 60
+     - 21.4 to 22.3
+   * - ff
+     - 1.08
+     - -40
+     - -0.055
+     - 5
+     - 19.6 to 21.3
+   * - ff
+     - 1.08
+     - 125
+     - +0.389
+     - 20
+     - 20.0 to 22.6
+   * - ff
+     - 1.32
+     - -40
+     - +0.002
+     - 20
+     - 19.1 to 21.7
+   * - ff
+     - 1.32
+     - 125
+     - +0.322
+     - 20
+     - 19.6 to 22.9
+   * - sf
+     - 1.08
+     - -40
+     - -0.307
+     - 60
+     - 19.1 to 20.6
+   * - sf
+     - 1.08
+     - 125
+     - +0.067
+     - 60
+     - 21.7 to 22.2
+   * - sf
+     - 1.32
+     - -40
+     - +0.171
+     - 60
+     - 18.7 to 21.3
+   * - sf
+     - 1.32
+     - 125
+     - +0.017
+     - 5
+     - 21.5 to 22.6
+   * - fs
+     - 1.08
+     - -40
+     - +0.003
+     - 5
+     - 19.4 to 20.9
+   * - fs
+     - 1.08
+     - 125
+     - +0.040
+     - 20
+     - 20.9 to 22.5
+   * - fs
+     - 1.32
+     - -40
+     - +0.011
+     - 5
+     - 18.9 to 21.5
+   * - fs
+     - 1.32
+     - 125
+     - -0.336
+     - 5
+     - 20.5 to 22.7

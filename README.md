@@ -126,13 +126,30 @@ window only.
 ## 5. Waveforms
 
 The conversion deck of the convert bench was run once more at tt, 20 uA,
-saving the internal nodes (schematic). VRAMP ramps from 0 to 0.626 V at
-1.22 V/us, the reset pulls it to -7 mV, and OSC gives a 2.75 ns pulse every
-0.52 us, which matches the nominal transfer. The OTA output holds MK's gate
-at 0.664 V. VMON - VCOPY is kicked to 3.5 mV by each reset, falls through
-zero a quarter of the way into the period, and drifts to -0.6 mV as the ramp
-rises, so it never settles within a period and averages 0.43 mV against a
-28 mV drop. The copy bench holds VRAMP still and does not see this dynamic
-error (see the design notes). After power-up the ramp
-overshoots to 1.15 V before the comparator's bias is up, and the first
-periods are short while the loop settles. The window starts 5 us later.
+saving the internal nodes (header and OTA extracted, bias and oscillator
+schematic). Between 8 and 14 us VRAMP ramps from -6 mV to 0.599 V at
+1.22 V/us, and OSC gives a 1.24 ns pulse every 0.492 us, 0.8% longer than the
+nominal transfer's 0.488 us. VTH reads 0.599 V at each decision. The OTA
+output holds MK's gate at 0.666 V within 10 mV. VMON - VCOPY is kicked to
+1.75 mV by each reset and falls to -0.57 mV as the ramp rises, and its time
+average is -0.013 mV against a 27.9 mV drop. MK's drain current averages
+20.001 uA against 20.012 uA of IDDQ. After power-up the ramp overshoots to
+0.82 V before the comparator's bias is up, and the first periods are short
+while the loop settles. The window starts 5 us later.
+
+## 6. Layout
+
+The header and the OTA are drawn by `make layout` from the kit's PCells, and
+each picture below is made by the same script. The header holds MS and MC as
+four 2.5u/1u units each in one common-centroid row (ABBABAAB) between two
+dummies, MB beside them, MK below in its own well on VCOPY, and the test
+inverter at the end. The OTA holds its input pair in two rows that mirror
+each other, the mirror in half units across two rows, the fold cascodes
+ABBAAB, the fold resistors interleaved segment by segment, the nulling
+resistor and the Miller capacitor. Every N+ area lies within 1.6 um
+(header) and 16.5 um (OTA) of a substrate tie, and no wide-line spacing is
+under the kit's rule (`make rules`).
+
+![Header layout](doc/porci_header_layout.png)
+
+![OTA layout](doc/porci_ota_layout.png)
