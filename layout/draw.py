@@ -84,30 +84,23 @@ class Drawing:
         centre = pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))
         self.top.shapes(self.index[layer + "p"]).insert(pya.DText(name, centre))
 
-    def via1(self, x, y):
-        """Via1 centred at (x, y) with Metal1 and Metal2 pads."""
+    def via(self, level, x, y, pad=VIA_PAD):
+        """Via from Metal(level) to Metal(level + 1) centred at (x, y), with pads."""
         half = VIA1 / 2
-        pad = VIA_PAD / 2
-        self.box("via1", x - half, y - half, x + half, y + half)
-        self.box("metal1", x - pad, y - pad, x + pad, y + pad)
-        self.box("metal2", x - pad, y - pad, x + pad, y + pad)
+        self.box("via%d" % level, x - half, y - half, x + half, y + half)
+        for metal in (level, level + 1):
+            self.box("metal%d" % metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def via1(self, x, y):
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        """Via2 centred at (x, y) with Metal2 and Metal3 pads."""
-        half = VIA1 / 2
-        pad = VIA_PAD / 2
-        self.box("via2", x - half, y - half, x + half, y + half)
-        self.box("metal2", x - pad, y - pad, x + pad, y + pad)
-        self.box("metal3", x - pad, y - pad, x + pad, y + pad)
+        self.via(2, x, y)
 
     def via_stack(self, x, y, top):
-        """Vias from Metal2 up to Metal(top) at (x, y), with pads."""
-        half = VIA1 / 2
-        pad = STACK_PAD / 2
+        """Vias from Metal2 up to Metal(top) at (x, y)."""
         for level in range(2, top):
-            self.box("via%d" % level, x - half, y - half, x + half, y + half)
-            for metal in (level, level + 1):
-                self.box("metal%d" % metal, x - pad, y - pad, x + pad, y + pad)
+            self.via(level, x, y, STACK_PAD)
 
     def poly_contact(self, x, y):
         """Contact on a GatPoly pad centred at (x, y), with its Metal1 pad."""
