@@ -150,7 +150,12 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    rather than a floating node. A truncation-error factor of 1 instead of
    ngspice's 7 ([spice] options trtol=1) shortens the steps there, and the
    whole run of the three locked corners then finished with no solver stop
-   and no shunt.
+   and no shunt. With the rebuilt oscillator the convert bench still stopped
+   at a comparator decision in 2 of 9 runs at slow, with no node named
+   (truncation error that never fell), while none of the same 8 runs
+   stopped with a node tolerance of 0.1 uV instead of 1 uV (vntol=1e-7,
+   convert bench at slow, 18 to 22 uA, with and without it). Both options
+   stand, and the final whole run finished with no solver stop.
 
 2.4 Icarus runs once a process
    After a ``reset`` the d_cosim model reported that the VVP simulation had
