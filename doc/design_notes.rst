@@ -151,10 +151,10 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    ngspice's 7 ([spice] options trtol=1) shortens the steps there, and the
    whole run of the three locked corners then finished with no solver stop
    and no shunt. With the rebuilt oscillator the convert bench still stopped
-   at a comparator decision in 2 of 9 runs at slow, with no node named
-   (truncation error that never fell), while none of the same 8 runs
-   stopped with a node tolerance of 0.1 uV instead of 1 uV (vntol=1e-7,
-   convert bench at slow, 18 to 22 uA, with and without it). Both options
+   at a comparator decision, with no node named, in 1 of the 9 convert runs
+   of a whole run and in 1 of 8 runs at slow from 18 to 22 uA. With a node
+   tolerance of 0.1 uV instead of 1 uV (vntol=1e-7) none of those 8 runs
+   stopped, and neither did the failing run of the whole run. Both options
    stand, and the final whole run finished with no solver stop.
 
 2.4 Icarus runs once a process
