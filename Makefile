@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert crossings load-sweep test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert crossings load-sweep noise plots test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -36,6 +36,10 @@ layout-plots: layout
 	    $(PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
+# Datasheet plots from the last whole run and 'make transfer'
+plots: layout-plots
+	$(PYTHON) bench/plots.py
+
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT)
 
@@ -57,6 +61,12 @@ crossings:
 # About 5 minutes on two cores (JOBS sets them), so it stays out of 'make test'.
 load-sweep:
 	$(PYTHON) bench/load_sweep.py
+
+# ------------------------------------------------------------------------------
+# Code repeatability from .noise at three loads and corners
+# ------------------------------------------------------------------------------
+noise: layout
+	$(PYTHON) bench/noise.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs

@@ -36,6 +36,7 @@ VSTEP  STEP 0 0
 
 .control
 set num_threads=1
+
 tran 5n 24u
 meas tran ioff  avg i(vload)         from=8u  to=10u
 meas tran ion   avg i(vload)         from=20u to=24u
@@ -44,19 +45,29 @@ meas tran von   avg v(vmon)          from=20u to=24u
 meas tran vdip  min v(vmon)          from=10u to=14u
 meas tran vsup  avg v(vdd)           from=20u to=24u
 
+* A measure keeps seven digits, and the two modes differ by less, so the
+* differences are measured on residuals from the off-mode values.
+let iresidual = i(vload) - ioff
+let vresidual = v(vmon) - voff
+meas tran ioff_res avg iresidual     from=8u  to=10u
+meas tran ion_res  avg iresidual     from=20u to=24u
+meas tran voff_res avg vresidual     from=8u  to=10u
+meas tran von_res  avg vresidual     from=20u to=24u
+
 let iddq_ua  = 1e6*ion
 let dip_mv   = 1e3*(voff - vdip)
 print iddq_ua dip_mv
 
 * no figure unless the load is within 3% of iload
 if abs(ion/itarget - 1) lt 0.03
-  let delta_pct = 100*abs(ion - ioff)/ioff
+  let delta_pct = 100*abs(ion_res - ioff_res)/ioff
   let vlow = voff
   if von lt voff
     let vlow = von
   end
   let drop_mv   = 1e3*(vsup - vlow)
-  print delta_pct drop_mv
+  let vmon_delta_mv = 1e3*abs(von_res - voff_res)
+  print delta_pct drop_mv vmon_delta_mv
 end
 .endc
 .end
