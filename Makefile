@@ -39,6 +39,7 @@ layout-plots: layout
 # Datasheet plots from the last whole run and 'make transfer'
 plots: layout-plots
 	$(PYTHON) bench/plots.py
+	$(PYTHON) bench/characteristics.py
 
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT)
