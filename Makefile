@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert crossings load-sweep test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert logic crossings load-sweep test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -44,6 +44,12 @@ rules: layout
 # ------------------------------------------------------------------------------
 convert: cosim
 	signoff sim signoff/porci.toml convert --corner tt --at iload=5e-6,20e-6,50e-6
+
+# ------------------------------------------------------------------------------
+# Logic bench and reset test in Icarus
+# ------------------------------------------------------------------------------
+logic:
+	signoff sim signoff/porci.toml logic --corner tt
 
 # ------------------------------------------------------------------------------
 # Block benches at the corner crossings, outside CI
