@@ -122,76 +122,6 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    conversion never ran. The start path is now released by rst_n itself.
    It still resets high, so a start held through reset starts nothing.
 
-2. Benches and simulation
-=========================
-
-2.1 Operating point with a ramped supply
-   A PWL supply gives 0 V to the operating point, so the loop bench's AC run
-   found everything off. The loop bench's sources carry a DC value as well.
-
-2.2 Control vectors lost between analyses
-   A vector made with ``let`` after an analysis belongs to that analysis's
-   plot and is not found after the next one. Vectors that must survive are
-   made in the const plot first. A ``>`` in a control expression is taken as
-   a redirection, so comparisons use ``gt`` and ``lt``.
-
-2.3 Solver stopped with 'timestep too small'
-   Runs with the oscillator active stopped at comparator edges, most often at
-   50 uA, naming VMON or TEST. The first cut cured this with a 1 ns step
-   limit, 1 pF of compensation on the bench load's nodes B and C, and a
-   10 fF and 1 Tohm shunt at every node. The shunt slowed the comparator's
-   smallest nodes, and the dead time at typical rose from 3.9 ns to 7.0 ns
-   (bench runs of osc, tt, without and with it). The shunt is removed. Two
-   causes were found. The bench load's start-up pull-down was two long NMOS
-   in series, whose middle node had no path but leakage and jumped to 4.55 V
-   in a power-up transient (power deck rerun at tt, 50 uA, nodes saved). It
-   is now one device. The stops at comparator edges remained and moved with
-   any small change of the circuit, so they are steps taken across an edge
-   rather than a floating node. A truncation-error factor of 1 instead of
-   ngspice's 7 ([spice] options trtol=1) shortens the steps there, and the
-   whole run of the three locked corners then finished with no solver stop
-   and no shunt. With the rebuilt oscillator the convert bench still stopped
-   at a comparator decision, with no node named, in 1 of the 9 convert runs
-   of a whole run and in 1 of 8 runs at slow from 18 to 22 uA. With a node
-   tolerance of 0.1 uV instead of 1 uV (vntol=1e-7) none of those 8 runs
-   stopped, and neither did the failing run of the whole run. Both options
-   stand, and the final whole run finished with no solver stop.
-
-2.4 Icarus runs once a process
-   After a ``reset`` the d_cosim model reported that the VVP simulation had
-   already run. The convert bench is therefore a command bench of two
-   ngspice runs, the trim search and the conversion.
-
-2.5 Trim search oscillated at fast, 50 uA
-   A fixed exponent in the length update overshot where the load current
-   falls more steeply with the resistor length, and the search never settled.
-   The update became a secant on log(current) against log(length), with the
-   slope clamped between 0.3 and 1.5. Near 5 uA at 125 C the slope reaches
-   about 2 (9.4 uA at 20 um and 1.6 uA at 50 um at ff, 1.08 V, 125 C), so the
-   clamp is now 4, each step is kept between the lengths that bracket iload,
-   and the search stays within 1 to 200 um of rhigh. Beyond 200 um the
-   start-up turns on again. When iload cannot be reached the trim prints the
-   current at both ends of the range.
-
-2.6 Bridge thresholds
-   An adc_bridge with in_low below in_high passes an unknown state on a slow
-   edge, which Icarus counts as a second rising edge. The bridges use one
-   threshold at VDD / 2.
-
-2.7 Bench threshold lost after the load trim
-   The trim search raises VTH to keep the oscillator idle and restored the
-   bench's own value from a ``.csparam``. ngspice evaluates a ``.csparam``
-   again at every ``reset``, so the restore set the raised value again, and
-   every bench ran with VTH at 1.5 V. The power bench's ramp swung to 1.04 V
-   instead of 0.6 V at tt, 50 uA, so the first cut's 39.8 uW was not
-   measured at the designed operating point. The trim now copies the
-   threshold into the const plot before its first ``alterparam`` and
-   restores it from there. The power bench reads 37.0 uW at tt, 50 uA with
-   the ramp at 0.6 V (bench run of power, tt). The power and convert benches
-   now print no figure unless the OSC periods in their window agree with
-   Q / Icopy within 15% and the copied current is within 3% of IDDQ, and the
-   copy bench's running case checks the periods the same way.
-
 1.12 Comparator second stage on its own tail had no headroom
    The diode-loaded first stage sets its outputs at VDD - Vsg, about 0.5 V
    at slow, which left 0.09 V across a second tail at slow, and at fast a
@@ -321,6 +251,84 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    and 220 kohm gave 23 deg at tt, 50 uA (settle and loop bench runs). RZ is
    120 kohm.
 
+1.21 First conversion after reset counted edges from the release
+   The Gray synchronisers were released by the synchronised reset, two clk
+   cycles after the OSC counter, so the first conversion after reset also
+   held the OSC edges counted between the release of rst_n and the window
+   start. It read 333 against 324 edges at 50 uA with a 1 MHz clock (logic
+   bench, model). The synchronisers are now released by rst_n, as the start
+   path is (note 1.11), and every logic bench case passes.
+
+2. Benches and simulation
+=========================
+
+2.1 Operating point with a ramped supply
+   A PWL supply gives 0 V to the operating point, so the loop bench's AC run
+   found everything off. The loop bench's sources carry a DC value as well.
+
+2.2 Control vectors lost between analyses
+   A vector made with ``let`` after an analysis belongs to that analysis's
+   plot and is not found after the next one. Vectors that must survive are
+   made in the const plot first. A ``>`` in a control expression is taken as
+   a redirection, so comparisons use ``gt`` and ``lt``.
+
+2.3 Solver stopped with 'timestep too small'
+   Runs with the oscillator active stopped at comparator edges, most often at
+   50 uA, naming VMON or TEST. The first cut cured this with a 1 ns step
+   limit, 1 pF of compensation on the bench load's nodes B and C, and a
+   10 fF and 1 Tohm shunt at every node. The shunt slowed the comparator's
+   smallest nodes, and the dead time at typical rose from 3.9 ns to 7.0 ns
+   (bench runs of osc, tt, without and with it). The shunt is removed. Two
+   causes were found. The bench load's start-up pull-down was two long NMOS
+   in series, whose middle node had no path but leakage and jumped to 4.55 V
+   in a power-up transient (power deck rerun at tt, 50 uA, nodes saved). It
+   is now one device. The stops at comparator edges remained and moved with
+   any small change of the circuit, so they are steps taken across an edge
+   rather than a floating node. A truncation-error factor of 1 instead of
+   ngspice's 7 ([spice] options trtol=1) shortens the steps there, and the
+   whole run of the three locked corners then finished with no solver stop
+   and no shunt. With the rebuilt oscillator the convert bench still stopped
+   at a comparator decision, with no node named, in 1 of the 9 convert runs
+   of a whole run and in 1 of 8 runs at slow from 18 to 22 uA. With a node
+   tolerance of 0.1 uV instead of 1 uV (vntol=1e-7) none of those 8 runs
+   stopped, and neither did the failing run of the whole run. Both options
+   stand, and the final whole run finished with no solver stop.
+
+2.4 Icarus runs once a process
+   After a ``reset`` the d_cosim model reported that the VVP simulation had
+   already run. The convert bench is therefore a command bench of two
+   ngspice runs, the trim search and the conversion.
+
+2.5 Trim search oscillated at fast, 50 uA
+   A fixed exponent in the length update overshot where the load current
+   falls more steeply with the resistor length, and the search never settled.
+   The update became a secant on log(current) against log(length), with the
+   slope clamped between 0.3 and 1.5. Near 5 uA at 125 C the slope reaches
+   about 2 (9.4 uA at 20 um and 1.6 uA at 50 um at ff, 1.08 V, 125 C), so the
+   clamp is now 4, each step is kept between the lengths that bracket iload,
+   and the search stays within 1 to 200 um of rhigh. Beyond 200 um the
+   start-up turns on again. When iload cannot be reached the trim prints the
+   current at both ends of the range.
+
+2.6 Bridge thresholds
+   An adc_bridge with in_low below in_high passes an unknown state on a slow
+   edge, which Icarus counts as a second rising edge. The bridges use one
+   threshold at VDD / 2.
+
+2.7 Bench threshold lost after the load trim
+   The trim search raises VTH to keep the oscillator idle and restored the
+   bench's own value from a ``.csparam``. ngspice evaluates a ``.csparam``
+   again at every ``reset``, so the restore set the raised value again, and
+   every bench ran with VTH at 1.5 V. The power bench's ramp swung to 1.04 V
+   instead of 0.6 V at tt, 50 uA, so the first cut's 39.8 uW was not
+   measured at the designed operating point. The trim now copies the
+   threshold into the const plot before its first ``alterparam`` and
+   restores it from there. The power bench reads 37.0 uW at tt, 50 uA with
+   the ramp at 0.6 V (bench run of power, tt). The power and convert benches
+   now print no figure unless the OSC periods in their window agree with
+   Q / Icopy within 15% and the copied current is within 3% of IDDQ, and the
+   copy bench's running case checks the periods the same way.
+
 2.8 Start-up after a 1 ms supply ramp read 25 to 41 us
    The bench load follows VDD and still rises 2.3% between 90% and 100% of
    the supply, so the copy, judged against its own final value, never
@@ -337,6 +345,23 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    at fast. No row measures off-mode supply current and its cause was not
    traced (startup bench rerun at fast with the sources saved, made while
    the OTA was reworked).
+
+2.10 Bench reset held from time zero left the counter unknown
+   The first logic bench started with rst_n already low. Icarus acts on an
+   asynchronous reset only at an edge of rst_n, so the OSC counter never
+   reset and code and flag read X. The bench lowers rst_n 1 ns after time
+   zero, and the reset test starts with rst_n unknown.
+
+2.11 Icarus took the branch of an unknown test
+   In Icarus 13 an ``if ($isunknown(...))`` took its branch even where the
+   function returned 0. The logic benches test for unknown bits with a
+   reduction XOR compared by ``===`` against X instead.
+
+2.12 A measure keeps seven digits
+   ngspice stores a ``meas`` result with seven significant digits, so the
+   mode bench read the two modes' currents and VMON as equal. The mode bench
+   now measures both modes as residuals from the off-mode values, which gives
+   the current change and the VMON difference to well below a microvolt.
 
 3. Layout
 =========

@@ -5,7 +5,7 @@
 // -----------------------------------------------------------------------------
 // Clock-domain crossings
 // -----------------------------------------------------------------------------
-//   CDC-GRAY   osc_gray[11:0]   OSC -> clk    two-flop synchroniser, Gray coded
+//   CDC-GRAY   osc_gray[11:0]   OSC -> clk    two-flop synchroniser, Gray coded, released by rst_n
 //   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it,
 //                                              reset straight from rst_n
 //   CDC-RST    rst_n            pin -> clk    async assert, two-flop synchronised release
@@ -82,8 +82,12 @@ module porci_conv (
     (* async_reg = "true" *) logic [1:0]            sync_start;
     logic                                           start_last;
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
-        if (!rst_clk_n) begin
+    // The Gray synchronisers are released by rst_n, as the OSC counter is, so
+    // that they follow it from the first clk edge. A release two cycles later
+    // would hold zero while the counter runs, and the first window after
+    // reset would add those edges.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             sync_gray_meta <= '0;
             sync_gray      <= '0;
         end else begin
