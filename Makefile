@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert crossings load-sweep test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert crossings load-sweep flow test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -57,6 +57,13 @@ crossings:
 # About 5 minutes on two cores (JOBS sets them), so it stays out of 'make test'.
 load-sweep:
 	$(PYTHON) bench/load_sweep.py
+
+# ------------------------------------------------------------------------------
+# Logic flow of porci_conv with its timing and power, outside signoff
+# ------------------------------------------------------------------------------
+# The same script as the flow bench, about a minute on two cores.
+flow:
+	PYTHON=$(PYTHON) flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs

@@ -26,3 +26,8 @@ CODE_MAX     = 1023
 def nominal_code(window_s, current):
     """Oscillator periods in a window of window_s seconds at the nominal transfer."""
     return window_s * current / (NOMINAL_CHARGE + current * NOMINAL_DEAD_TIME)
+
+
+def nominal_frequency(current):
+    """OSC frequency in Hz at the nominal transfer."""
+    return nominal_code(1.0, current)
