@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert logic crossings load-sweep noise plots test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise plots test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -76,6 +76,13 @@ noise: layout
 	$(PYTHON) bench/noise.py
 
 # ------------------------------------------------------------------------------
+# Logic flow of porci_conv with its timing and power, outside signoff
+# ------------------------------------------------------------------------------
+# The same script as the flow bench, about a minute on two cores.
+flow:
+	PYTHON=$(PYTHON) flow/run.sh build/flow
+
+# ------------------------------------------------------------------------------
 # Checks that CI runs
 # ------------------------------------------------------------------------------
 # pytest exits with 5 when it collects nothing, which counts as a failure here.
@@ -92,4 +99,4 @@ signoff: cosim layout
 test: pytest rules signoff
 
 clean:
-	rm -rf build/cosim build/layout build/signoff
+	rm -rf build/cosim build/layout build/signoff build/flow
