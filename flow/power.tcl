@@ -25,13 +25,13 @@ set_propagated_clock [all_clocks]
 # and only the counters move. Each counter bit gets its mean toggle rate
 # and OpenSTA carries the rates through the logic between registers.
 #   osc_gray, sync_gray_meta, sync_gray   Gray bit i toggles every 2^(i+1) OSC edges,
-#                                         the top bit every 2^11
+#                                         the top bit every 2^7
 #   sample_last, code                     binary bit i toggles every 2^i OSC edges
 #   cycle                                 binary bit i toggles every 2^i clk edges
 # Every other register (busy, flags, synchroniser and reset flops) is held.
 set osc_rate [expr {1.0 / $osc_period}]
 set clk_rate [expr {1.0 / $clk_period}]
-set gray_bits 12
+set gray_bits 8
 set code_bits 10
 
 set_power_activity -input -density 0.0

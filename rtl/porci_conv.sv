@@ -29,7 +29,8 @@ module porci_conv (
     // -------------------------------------------------------------------------
     // Parameters
     // -------------------------------------------------------------------------
-    localparam int         COUNT_BITS   = 12;
+    localparam int         COUNT_BITS   = 8;
+    localparam int         SUM_BITS     = 11;
     localparam int         WINDOW_LONG  = 1024;
     localparam int         WINDOW_SHORT = 64;
     localparam logic [9:0] CODE_MAX     = 10'd1023;
@@ -118,18 +119,20 @@ module porci_conv (
 
     assign sample = gray_to_binary(sync_gray);
 
-    // The difference wraps modulo 4096 on purpose. Even a shorted load gives far
-    // fewer than 2048 OSC edges in one clk cycle, so the wrap never aliases.
+    // The difference wraps modulo 256 on purpose. A shorted load, whose copy
+    // MC limits near 250 uA, gives about 27 OSC edges in one cycle of a 1 MHz
+    // clk, far fewer than 256, so the wrap never aliases.
     assign delta = sample - sample_last;
 
     // -------------------------------------------------------------------------
     // Saturating accumulation
     // -------------------------------------------------------------------------
-    logic [COUNT_BITS:0] sum;
+    logic [SUM_BITS-1:0] sum;
     logic [9:0]          code_next;
 
-    assign sum       = {3'b000, code} + {1'b0, delta};
-    assign code_next = (sum > {3'b000, CODE_MAX}) ? CODE_MAX : sum[9:0];
+    // One cycle's difference on top of a full code still fits in SUM_BITS
+    assign sum       = SUM_BITS'(code) + SUM_BITS'(delta);
+    assign code_next = (sum > SUM_BITS'(CODE_MAX)) ? CODE_MAX : sum[9:0];
 
     // -------------------------------------------------------------------------
     // Window control
