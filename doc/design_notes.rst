@@ -389,7 +389,46 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    mirror and second stage were split into 1u/25u half units, so that the
    mirror sits in common centroid over two rows.
 
-4. Bench load sweep
+4. Logic and flow
+=================
+
+4.1 Clock root drove 16 leaves against the Liberty's fanout of 8
+   At a 100 um buffer distance the clock tree left its middle levels
+   unbuffered and the root drove all 16 leaves. A 50 um distance with one
+   clock buffer type keeps every clock net within 8 (flow runs).
+
+4.2 Clock groups removed the Gray bus bound
+   OpenSTA's asynchronous clock groups also delete a max-delay set between
+   the two clocks. The groups take ``-allow_paths``, which keeps the 20 ns
+   bound on the Gray bits and on rst_n.
+
+4.3 OSC pulse-width check missing
+   OpenSTA skips the pulse-width check on a clock that an exception starts
+   from. The Gray bound starts from the OSC registers' clock pins instead,
+   and the check reads 0.81 ns of slack (flow bench run).
+
+4.4 Logic power over the monitor budget
+   The first routed block of 77 flops estimated 47.3 uW at 8 MHz, so the
+   monitor came to 106.5 uW against the 100 uW goal (flow bench run, analog
+   part 59.2 uW). Three quarters of it was flop clock energy. The copy MC
+   limits a shorted load near 250 uA, which gives about 27 OSC edges a cycle
+   of a 1 MHz clock, so an 8-bit Gray count holds the per-cycle difference
+   with a margin of nine. With 8 bits the block has 61 flops and estimates
+   41.0 uW, and a clock tree of buf_1 instead of buf_2 brings it to 39.8 uW
+   (flow bench runs). A first trial of 8 bits lost code[9], because the sum
+   was sized from the count's width. The sum now has its own width of 11
+   bits.
+
+4.5 OpenSTA reads a Liberty default power group at full weight
+   OpenSTA adds an input pin's internal power group that has no condition to
+   the groups with conditions, so a flop's clock energy reads about 55 fJ a
+   cycle instead of about 31 fJ. The flow's figure is OpenSTA's stock
+   reading. The flow bench also prints power_default_once_uw from a copy of
+   the typical Liberty in which each default group holds only in the states
+   that no other group names (28.3 uW for the 8-bit block before the buf_1
+   tree, flow bench run). No goal is judged on that figure.
+
+5. Bench load sweep
 ===================
 
 ``make load-sweep`` trims the bench load through the header at 5, 20, 50 and

@@ -73,13 +73,13 @@ failing case, its severity, the fix and the covering row or test.
        small code with the flag low.
      - medium
      - Per-cycle difference accumulation into a code that saturates at 1023.
-     - logic_bench (not built yet, listed in ``signoff/pending``)
+     - logic_bench, short_300ua_1mhz on both windows
    * - 8
      - Logic power was taken as 5 uW, about a fifth of the flop clock energy
        at 8 MHz.
      - low
      - The budget carries 25 uW for the logic.
-     - power row and the monitor_power_uw goal (flow part not built yet)
+     - power row, logic_power row (flow bench) and the monitor_power_uw goal
 
 2. Second review
 ================
@@ -112,14 +112,14 @@ with their disposition.
      - The 1024-cycle window is specified for a 6 to 10 MHz clock. Lower
        clocks use the 64-cycle window only.
      - logic_bench, 50 uA at the lowest clock of each window with the fast
-       corner's Q (not built yet, listed in ``signoff/pending``)
+       corner's Q
    * - 11
      - An OSC-domain reset synchroniser loses the first two oscillator
        periods after reset, so the first conversion reads two codes low.
      - medium
      - The Gray counter's reset is released directly by rst_n.
      - function (convert bench, start one clk cycle after rst_n at every
-       corner and load) and logic_bench (not built yet)
+       corner and load) and logic_bench
    * - 12
      - The effect of start held high, or raised during a conversion, was not
        defined, so a bench could confirm any behaviour.
@@ -127,8 +127,7 @@ with their disposition.
      - A rising edge of start, sampled on clk while idle, begins one
        conversion. Start is ignored while busy, and done stays high until
        the next accepted edge.
-     - logic_bench, start held high past done (not built yet, listed in
-       ``signoff/pending``)
+     - logic_bench, start held high past done
 
 3. Review of the first cut
 ==========================
@@ -199,11 +198,46 @@ fix and the run or test that covers each.
      - medium
      - Weaker start-up pull-down, cascoded step device, trim bounded to 1
        to 200 um with the reason printed when iload is out of reach.
-     - make load-sweep (design notes section 4), every row that names iload
+     - make load-sweep (design notes section 5), every row that names iload
    * - 20
      - Each corner's Q and td were typed into the convert bench's checks
        from an earlier osc run and went stale.
      - low
      - Retyped from the whole run with the header and OTA extracted, with
-       the run named beside them. The real-number model's fit replaces them.
+       the run named beside them, later replaced by the model fit that the
+       convert bench makes in its own run.
      - function (convert bench, every corner), tests/test_post.py
+
+4. Review of the logic
+======================
+
+The logic bench, the reset test and the flow were worked through the
+conversion logic once they were built. The table gives what they found and
+the change that the flow's power figure brought to the plan's counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The Gray synchronisers left reset two clk cycles after the OSC
+       counter, so the first conversion after reset read 333 against 324
+       edges at 50 uA with a 1 MHz clock.
+     - medium
+     - The synchronisers are released by rst_n, as the counter is.
+     - logic_bench, start_after_reset_50ua_1mhz
+   * - 22
+     - A 12-bit Gray count gave 77 flops and 47.3 uW of logic, so the monitor
+       came to 106.5 uW against the 100 uW goal.
+     - medium
+     - An 8-bit count. The copy MC limits a shorted load near 250 uA, about
+       27 OSC edges in a 1 MHz clock cycle, which is far below the 256 at
+       which the per-cycle difference would alias. The code's sum has its
+       own 11-bit width.
+     - logic_bench (300 uA at 1 MHz on both windows), flow bench and the
+       monitor_power_uw goal
