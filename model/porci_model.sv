@@ -106,17 +106,19 @@ module porci_model (
     real  i_state;      // copy at t_state, A
     real  i_target;     // settled copy for the present inputs, A
     real  v_state;      // ramp at t_state, V
+    logic mode_state;   // test mode in force since t_state
     logic resetting;    // inside the dead time, ramp held
 
     function automatic real now_s();
         return 1e-9 * $realtime;
     endfunction
 
-    // Bring the stored state up to the present time
+    // Bring the stored state up to the present time. The interval ran in the
+    // mode stored with the state, which the present input may already have left.
     task automatic advance();
         real s;
         s = now_s() - t_state;
-        if (!resetting && test)
+        if (!resetting && mode_state)
             v_state = v_state + charge_in(i_state, i_target, s) / cramp;
         i_state = copy_at(i_state, i_target, s);
         t_state = now_s();
@@ -146,6 +148,7 @@ module porci_model (
         v_state    = 0.0;
         #0;
         i_target   = settled_copy(iddq, test);
+        mode_state = test;
 
         forever begin
             if (resetting)
@@ -189,7 +192,8 @@ module porci_model (
                 t_crossing = now_s();
             end else begin
                 // inputs changed
-                i_target = settled_copy(iddq, test);
+                i_target   = settled_copy(iddq, test);
+                mode_state = test;
                 if (!test) begin
                     resetting = 1'b0;
                     osc       = 1'b0;
