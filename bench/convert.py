@@ -1,53 +1,21 @@
 # ==============================================================================
-# convert.py   Convert bench, load trim then conversion in d_cosim
+# convert.py   Convert bench, load trim, model fit, then d_cosim
 # ==============================================================================
-# Icarus can run only once in an ngspice process, so the trim search and the
-# conversion run are two ngspice runs of the same circuit.
+# Icarus can run only once in an ngspice process, so the trim search, the
+# block runs of the model fit and the conversion run are separate ngspice
+# runs.
 
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+# ngspice puts the project root on the path
+from ngspice import BENCH, ROOT, simulate, spiceinit
 
-from porci.post import PostError, convert, environment  # noqa: E402
+from blocks import fit_model
+from porci.post import PostError, convert, emit, environment
 
-BENCH = os.path.join(ROOT, "bench")
-VVP   = os.path.join(ROOT, "build", "cosim", "porci_conv_cosim.vvp")
-
-
-def spiceinit(folder, header):
-    # OSDI models of the kit that the header's corner libraries come from
-    match = re.search(r"^\.lib\s+(\S+)/libs\.tech/ngspice/models/", open(header).read(), re.M)
-    if not match:
-        raise PostError("no kit path in %s" % header)
-    osdi = os.path.join(match.group(1), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += ["osdi %s" % os.path.join(osdi, name)
-              for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def simulate(folder, name, title, body):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write("* Porci convert bench, %s\n" % title)
-        handle.write(".include %s\n" % environment("SIGNOFF_HEADER"))
-        handle.write(".include %s\n" % environment("SIGNOFF_NETLIST"))
-        handle.write(body)
-        handle.write(".end\n")
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = open(log).read()
-    failed = re.search(r"^(Error|.*aborted|.*[Tt]imestep too small)", text, re.M)
-    if result.returncode != 0 or failed:
-        raise PostError("%s run failed, see %s" % (name, log))
-    return text
+VVP = os.path.join(ROOT, "build", "cosim", "porci_conv_cosim.vvp")
 
 
 def main():
@@ -60,8 +28,13 @@ def main():
         os.remove(link)
     os.symlink(VVP, link)
 
+    # model fit at this corner, which sets the expected code
+    fit, loads = fit_model(folder)
+    for name, value in {**fit.figures(), **loads}.items():
+        emit(name, value)
+
     # load trim
-    text = simulate(folder, "trim", "load trim",
+    text = simulate(folder, "trim", "convert bench, load trim",
                     ".param lload = 50u\n"
                     ".include %s/convert_analog.inc\n"
                     ".include %s/porci_trim.inc\n"
@@ -73,7 +46,7 @@ def main():
     print("lload_um = %.6g" % (1e6 * length))
 
     # conversion
-    text = simulate(folder, "convert", "conversion",
+    text = simulate(folder, "convert", "convert bench, conversion",
                     ".param lload = %.6e\n"
                     ".include %s/convert_analog.inc\n"
                     ".include %s/convert_logic.inc\n"
@@ -81,7 +54,7 @@ def main():
     match = re.search(r"^iddq_ua\s*=\s*(\S+)", text, re.M)
     if match:
         print("iddq_ua = %s" % match.group(1))
-    convert()
+    convert(fit)
 
 
 if __name__ == "__main__":

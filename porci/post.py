@@ -16,20 +16,8 @@ from .measure import (
     ready_time,
     settling_two_steps,
 )
+from .nominal import nominal_code
 from .raw import read_raw
-
-# ------------------------------------------------------------------------------
-# Nominal oscillator transfer
-# ------------------------------------------------------------------------------
-# Q and td of the osc bench at each locked corner (schematic), typed from the
-# whole run of signoff/porci.toml in which the header and OTA were first
-# simulated extracted. The tt pair is the datasheet's nominal transfer
-# f = I / (Q + I td). The real-number model's fit will replace this table.
-OSC_BENCH = {
-    "tt":   (9.694e-12,  3.301e-9),
-    "slow": (10.726e-12, 4.506e-9),
-    "fast": (8.606e-12,  4.183e-9),
-}
 
 WINDOW_CYCLES = 64
 SYNC_CYCLES   = 2
@@ -67,15 +55,9 @@ def window_mean(t, y):
     return float(np.trapezoid(y, t) / (t[-1] - t[0]))
 
 
-def expected_code(corner, window, current):
-    """Periods in the window from that corner's osc bench transfer."""
-    charge, dead_time = OSC_BENCH[corner]
-    return window * current / (charge + current * dead_time)
-
-
 def expected_flag(window, iload):
     """Flag that the requested load should give at the nominal transfer."""
-    return int(expected_code("tt", window, iload) > LIMIT)
+    return int(nominal_code(window, iload) > LIMIT)
 
 
 def judge(code, flag, edges, expected, flag_wanted):
@@ -86,7 +68,7 @@ def judge(code, flag, edges, expected, flag_wanted):
     if flag != flag_wanted:
         reasons.append("flag %d, expected %d" % (flag, flag_wanted))
     if abs(code - expected) > 2:
-        reasons.append("code %d against %.2f expected at this corner" % (code, expected))
+        reasons.append("code %d against %.2f from this corner's model fit" % (code, expected))
     return reasons
 
 
@@ -211,7 +193,8 @@ def osc():
         emit(name, value)
 
 
-def convert():
+def convert(fit):
+    """Conversion checks against the model fitted at the run's own corner."""
     plot = waveform("convert.raw")
     t = plot["time"]
     level = 0.5 * np.max(plot["v(clk)"])
@@ -249,9 +232,7 @@ def convert():
     window = WINDOW_CYCLES * period
     iload = float(environment("SIGNOFF_ILOAD"))
     corner = environment("SIGNOFF_CORNER")
-    if corner not in OSC_BENCH:
-        raise PostError("no osc bench figures for corner %r" % corner)
-    expected = expected_code(corner, window, iddq)
+    expected = fit.code(window, iddq)
     for reason in judge(code, flag, edges, expected, expected_flag(window, iload)):
         print("convert: %s" % reason)
         failures += 1
@@ -263,14 +244,13 @@ def convert():
     emit("expected_code", expected)
     emit("failures", failures)
     if corner == "tt":
-        emit("code_err_lsb", abs(code - expected_code("tt", window, iddq)))
+        emit("code_err_lsb", abs(code - nominal_code(window, iddq)))
 
 
 BENCHES = {
     "settle":  settle,
     "startup": startup,
     "osc":     osc,
-    "convert": convert,
 }
 
 

@@ -5,56 +5,75 @@
 import numpy as np
 import pytest
 
-from porci.post import (
-    LIMIT, PostError, expected_code, expected_flag, judge, startup_figures, window_mean,
-)
+from porci.fit import ModelFit
+from porci.nominal import NOMINAL_CHARGE, NOMINAL_DEAD_TIME, nominal_code
+from porci.post import LIMIT, PostError, expected_flag, judge, startup_figures, window_mean
 
 WINDOW = 64 * 125e-9
+
+
+def corner_fit(charge, dead_time):
+    return ModelFit(charge=charge, dead_time=dead_time, threshold=0.6, residue=-4e-3,
+                    gain=1.0, offset=0.0, leakage=0.0, tau=480e-9)
+
+
+# Charge and dead time of a slow, a typical and a fast oscillator
+SLOW = corner_fit(10.73e-12, 4.51e-9)
+TT   = corner_fit(NOMINAL_CHARGE, NOMINAL_DEAD_TIME)
+FAST = corner_fit(8.61e-12, 4.18e-9)
 
 
 # ------------------------------------------------------------------------------
 # Expected codes
 # ------------------------------------------------------------------------------
-def test_expected_code_follows_the_corner():
+def test_expected_code_follows_the_fit():
     # Slow has the largest Q and td, so it reads lowest
-    codes = [expected_code(corner, WINDOW, 50e-6) for corner in ("slow", "tt", "fast")]
+    codes = [fit.code(WINDOW, 50e-6) for fit in (SLOW, TT, FAST)]
     assert codes == sorted(codes)
     # 64 cycles at 8 MHz, 50 uA against 9.694 pC and 3.301 ns
     assert codes[1] == pytest.approx(40.57, abs=0.01)
+    assert nominal_code(WINDOW, 50e-6) == pytest.approx(codes[1], rel=1e-12)
 
 
 def test_expected_flag_sits_between_20_and_50_ua():
     assert expected_flag(WINDOW, 5e-6) == 0
     assert expected_flag(WINDOW, 20e-6) == 0
     assert expected_flag(WINDOW, 50e-6) == 1
-    assert expected_code("tt", WINDOW, 20e-6) < LIMIT < expected_code("tt", WINDOW, 50e-6)
+    assert nominal_code(WINDOW, 20e-6) < LIMIT < nominal_code(WINDOW, 50e-6)
 
 
 # ------------------------------------------------------------------------------
 # Failing conversions
 # ------------------------------------------------------------------------------
 def test_good_conversion_passes():
-    expected = expected_code("slow", WINDOW, 5e-6)
+    expected = SLOW.code(WINDOW, 5e-6)
     assert judge(round(expected), 0, round(expected), expected, 0) == []
 
 
 def test_dead_oscillator_fails_at_slow():
     # No edges, code 0 and flag 0 agree with each other, but not with 5 uA
-    expected = expected_code("slow", WINDOW, 5e-6)
+    expected = SLOW.code(WINDOW, 5e-6)
     reasons = judge(0, 0, 0, expected, expected_flag(WINDOW, 5e-6))
-    assert len(reasons) == 1 and "expected" in reasons[0]
+    assert len(reasons) == 1 and "model fit" in reasons[0]
 
 
 def test_double_pulse_oscillator_fails_at_fast():
-    expected = expected_code("fast", WINDOW, 5e-6)
+    expected = FAST.code(WINDOW, 5e-6)
     doubled = 2 * round(expected)
     assert judge(doubled, 0, doubled, expected, 0)
 
 
 def test_count_slip_and_wrong_flag_are_both_reported():
-    expected = expected_code("tt", WINDOW, 50e-6)
+    expected = TT.code(WINDOW, 50e-6)
     reasons = judge(round(expected), 0, round(expected) + 3, expected, 1)
     assert len(reasons) == 2
+
+
+def test_code_off_the_fit_fails_by_more_than_two():
+    # a ramp one unit in eight short reads 14% high, which the fit must catch
+    expected = TT.code(WINDOW, 50e-6)
+    assert judge(int(expected) + 2, 1, int(expected) + 2, expected, 1) == []
+    assert judge(round(1.14 * expected), 1, round(1.14 * expected), expected, 1)
 
 
 # ------------------------------------------------------------------------------
