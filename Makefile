@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise plots test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer plots test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -81,6 +81,14 @@ noise: layout
 # The same script as the flow bench, about a minute on two cores.
 flow:
 	PYTHON=$(PYTHON) flow/run.sh build/flow
+
+# ------------------------------------------------------------------------------
+# Model transfer at each corner's fit, outside CI
+# ------------------------------------------------------------------------------
+# The model bench runs at tt, slow and fast first, about 9 minutes on two
+# cores (JOBS sets them), and writes doc/transfer.rst.
+transfer: layout
+	$(PYTHON) bench/transfer.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
