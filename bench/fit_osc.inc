@@ -22,6 +22,10 @@ RENB   ENBSRC ENB     100
 
 IRAMP  0      VRAMP   {iramp}
 
+* The ramp's wire load in the analog top (CWCHARGE and CWRAMP of porci.spice)
+* is part of Q as the oscillator is placed, and the model is fitted to that.
+CWRAMP VRAMP  0       120f
+
 * Counter input, wire and the input stage of the kit's sg13g2_buf_1
 COSC   OSC    0       20f
 XLOADP OSCB   OSC     VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
