@@ -363,6 +363,37 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    now measures both modes as residuals from the off-mode values, which gives
    the current change and the VMON difference to well below a microvolt.
 
+2.13 Model counted the off-mode interval as ramp charge
+   On entering test mode the model added the charge of the whole off
+   interval to the ramp and fired an OSC pulse at once, because its state
+   update read the present TEST input (Icarus run of the model alone). The
+   mode in force over the interval is now stored with the state.
+
+2.14 Chain run stopped at a 10 ns step limit
+   The whole chain at 20 uA stopped with 'timestep too small' at 6.83 us on
+   TESTB with a 10 ns maximum step (scratch run, tt). The model bench's chain
+   runs keep the convert bench's 1 ns limit, and the runs with the ramp held
+   use 20 ns.
+
+2.15 Copy at 5 uA settles late after power-up
+   At tt the copy read 0.8% high from 4.7 to 6.7 us and settled within
+   0.03% only after 8.6 us (model bench, chain at 5 uA). The 5 uA chain run
+   counts periods from 9 us, and a period spread above 0.2% withholds the
+   figures.
+
+2.16 One load length formula for every corner
+   The trim's first-guess length gave 57 uA instead of 40 uA at fast
+   (convert bench runs), so the fit's two copy loads take their lengths per
+   corner, interpolated from the convert trim's lengths. The fit refuses
+   loads less than two times apart.
+
+2.17 Model ran 0.8% fast against the chain
+   The fit's oscillator block first lacked the 120 fF ramp wire load of the
+   analog top, and the model's frequency read 0.85% high at tt and 1.68% at
+   fast (model bench at tt, slow and fast). With the wire load in the fit
+   deck the model reads within 0.12% at tt, 0.31% at slow and 0.88% at fast
+   (model bench runs of make transfer).
+
 3. Layout
 =========
 

@@ -5,15 +5,16 @@
 # ------------------------------------------------------------------------------
 # Oscillator transfer f = I / (Q + I td)
 # ------------------------------------------------------------------------------
-# Q and td of the osc bench (porci_osc schematic) in the whole run of
-# signoff/porci.toml in which the header and OTA were first simulated
-# extracted. The typical pair is the datasheet's nominal transfer, which
-# function_tt compares with. The fast pair has the smallest Q and gives the
-# highest frequency, for the logic bench's clock-range cases.
-NOMINAL_CHARGE    = 9.694e-12
-NOMINAL_DEAD_TIME = 3.301e-9
-FAST_CHARGE       = 8.606e-12
-FAST_DEAD_TIME    = 4.183e-9
+# Q and td that the model bench fitted at tt and at fast in the runs of
+# 'make transfer' (header and OTA extracted, bias and oscillator from the
+# schematic, the ramp with the analog top's wire load). The typical pair is
+# the datasheet's nominal transfer, which function_tt compares with. The fast
+# pair has the smallest Q and gives the highest frequency, for the logic
+# bench's clock-range cases.
+NOMINAL_CHARGE    = 9.768e-12
+NOMINAL_DEAD_TIME = 3.140e-9
+FAST_CHARGE       = 8.700e-12
+FAST_DEAD_TIME    = 3.235e-9
 
 # ------------------------------------------------------------------------------
 # Conversion

@@ -92,18 +92,24 @@ crossings and writes doc/crossings.rst.
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim and the IHP SG13G2 kit under `PDK_ROOT`,
 Magic and Netgen (which signoff's LVS uses), Icarus Verilog 13, GNU make and
-Python 3.11. `.ci/run` makes a virtual environment under `build/` with
-numpy, scipy, pytest and the klayout module, which runs the kit's PCells for
-the layout scripts.
+Python 3.11, and OpenROAD with Yosys and the OpenROAD flow scripts under
+`FLOW_HOME` for the logic flow. `.ci/run` makes a virtual environment under
+`build/` with numpy, scipy, pytest, psutil, matplotlib and the klayout
+module, which runs the kit's PCells for the layout scripts.
 
 | Command | What it does |
 |---|---|
 | `make convert` | the whole circuit converts 5, 20 and 50 uA at typical and prints the codes |
+| `make logic` | the logic bench and reset test in Icarus, porci_conv around the real-number model |
+| `make flow` | porci_conv through the stock OpenROAD flow into build/flow, with its slack, violations and power |
 | `make layout` | draws the header and the OTA into build/layout/ |
 | `make rules` | the project's own LU.b and wide-line spacing measures on the drawn blocks |
 | `make test` | pytest, the rule measures, then `signoff run` on each configuration in `signoff/`, then the open items |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst |
 | `make load-sweep` | the bench load trimmed at 5 to 60 uA over 20 combinations of process, supply and temperature, outside CI |
+| `make transfer` | 0 to 60 uA through the model at each corner's fit, both windows and five clocks, outside CI, into doc/transfer.rst |
+| `make noise` | the code repeatability estimate from .noise, outside CI, into doc/noise.rst |
+| `make plots` | the datasheet plots and doc/characteristics.rst from the last whole run and `make transfer` |
 | `make layout-plots` | the layout pictures in doc/ |
 
 Only a run whose last line is SIGNOFF PASS is signed off.
