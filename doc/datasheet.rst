@@ -196,3 +196,336 @@ of the sign-off lie at their ends.
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 resistors and capacitors) and fast (ff, 1.32 V, 125 C, bcs resistors and
 capacitors).
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification at the three corners, from
+the whole run ``signoff run signoff/porci.toml``. In that run the header and
+the OTA are simulated from their extracted layouts (capacitance only) and
+the bias and the oscillator from their schematics with estimated wire
+loads, the logic in Icarus and through the OpenROAD flow. A row that names
+several loads or temperatures gives its worst value at each corner.
+
+.. include:: characteristics.rst
+
+The mode bench measures the monitored current in both modes on the same
+trimmed load. The bench load's current barely depends on VMON, so the
+VMON difference between the modes is given beside the current change.
+
+The table gives both for each corner and load at the corner's own
+temperature (mode bench of the whole run, header extracted).
+
+.. include:: mode_change.rst
+
+The copy error against IDDQ and the oscillator transfer are plotted below
+from the same run.
+
+.. image:: plot_copy_error.png
+
+.. image:: plot_osc_transfer.png
+
+The copy settles after a 20% load step at the slow corner as plotted below
+(settle bench of the same run).
+
+.. image:: plot_settling.png
+
+5. Transfer
+===========
+
+The oscillator period is T = Q / Icopy + td, where Q is the charge per
+period on the ramp and td the dead time of the comparator and the reset
+pulse. The nominal transfer is f = I / (Q + I td) with Q = 9.768 pC and
+td = 3.140 ns, which the model bench fitted at tt (``make transfer`` and the
+whole run, header and OTA extracted). A conversion counts f over a window of
+64 or 1024 clk cycles, so the code is window I / (Q + I td). The table gives
+the nominal codes at 8 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IDDQ (uA)
+     - 64-cycle window
+     - 1024-cycle window
+   * - 5
+     - 4.1
+     - 65
+   * - 20
+     - 16.3
+     - 260
+   * - 50
+     - 40.3
+     - 645
+
+The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA
+stays below the 1023 saturation at every corner. Clocks down to 1 MHz may
+use the 64-cycle window only. A shorted monitored block saturates the code
+at 1023 with the flag set and never aliases to a small code.
+
+``make transfer`` converted 0 to 60 uA in 0.5 uA steps through the model at
+each corner's fit, on the 1024-cycle window at 6, 8 and 10 MHz and on the
+64-cycle window at 1 and 8 MHz. Every code lay within 1 LSB of the fitted
+count, as doc/transfer.rst records. The plot below gives the typical fit on
+the 1024-cycle window at 8 MHz.
+
+.. image:: plot_transfer.png
+
+The code's repeatability from noise is an estimate from .noise runs of the
+copy loop and the comparator, integrated over each window, because
+ngspice's devices are silent in a transient. It lies far below the count's
+own quantisation of 1 LSB.
+
+.. include:: noise.rst
+
+6. Timing
+=========
+
+Timing is counted in rising clk edges. Edge k is the first edge at which
+start is sampled high while no conversion runs. Start passes a two-flop
+synchroniser, so it is taken at edge k + 2, in step with the OSC count,
+which reaches the clk domain through two flops as well. Code, flag and done
+are cleared and short_win is latched there. The window
+lasts N cycles, 64 with short_win high and 1024 with it low. Done rises at
+edge k + N + 2, where the final code and the flag (code > limit, with limit
+read at that edge) are registered. The code counts up during the window and
+is valid only while done is high. Code, flag and done hold until the next
+start is taken.
+
+The table gives the behaviour in the special cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Behaviour
+   * - start during a conversion
+     - ignored, whether a pulse or a level
+   * - start held high past done
+     - one conversion only
+   * - start held high through reset
+     - no conversion until start falls and rises again
+   * - rst_n falls
+     - code, flag, done and the OSC counter clear at once, without clk
+   * - rst_n rises
+     - the clk domain leaves reset at the second clk edge, and a start first sampled at that edge or later is taken
+   * - oscillator stopped (TEST low or no current)
+     - code 0, done rises on time
+
+After TEST rises, the bias starts and the copy settles within the startup
+row's figure above, so a conversion may start 10 us after TEST rises. The
+copy overshoots while the loop starts, as the plot below gives (startup
+bench of the whole run, tt, 20 uA).
+
+.. image:: plot_startup.png
+
+7. Power
+========
+
+The analog part draws the power of the power row above at tt, copied and
+monitored currents excluded. The logic's figure is the flow's estimate at
+the typical Liberty (1.2 V, 25 C) with clk at 8 MHz and OSC at the nominal
+50 uA frequency, during a 1024-cycle conversion. The goal adds the two.
+
+The table gives the figures of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (uW)
+     - Source
+   * - Analog, tt, 50 uA
+     - 59.2
+     - power bench, header and OTA extracted
+   * - Logic, 8 MHz, OSC at 5.04 MHz
+     - 39.7
+     - flow bench, routed layout with extracted parasitics
+   * - Monitor (goal monitor_power_uw, at most 100)
+     - 98.9
+     - sum of the two
+
+OpenSTA counts a flop's default clock-pin power group on top of its
+state-dependent groups, which reads about 55 fJ a cycle where the Liberty's
+own reading of a default group gives about 31 fJ. The figure above is the
+stock reading. The flow bench also prints the other reading
+(power_default_once_uw), which no goal uses.
+
+8. Real-number model
+====================
+
+The real-number model (model/porci_model.sv) drives the real
+rtl/porci_conv.sv in Icarus. Its copy is Icopy = gain (IDDQ - Ileak) +
+offset in test mode, which settles to a new value with a first-order time
+constant tau, and none in off mode. Its ramp charges a capacitance
+Cramp = Q / (VTH - residue) from the residue to VTH, where OSC rises, and
+after the dead time td the ramp restarts from the residue. The model
+computes each crossing from the ramp equation instead of stepping time, so
+a 1024-cycle window runs in milliseconds.
+
+Every parameter is a plusarg that the model bench fits at its corner from
+block runs. Q and td pass exactly through the oscillator's periods at 10 and
+40 uA of ramp current, with the ramp's wire load of the analog top. Gain and
+offset come from the copy path at about 10 and 40 uA with VRAMP held at
+0.3 V. tau comes from a 20% load step at the lower load, Ileak from an
+off-mode copy device at the upper load's drop, and the residue from the
+ramp level where the reset switch opens. The convert bench makes the same
+fit in its own run and takes its expected code at each corner from it.
+
+The table gives the parameters that the model bench of the whole run
+fitted at tt, and its OSC frequency against the whole transistor chain
+(bench load, header, OTA, bias and oscillator) in the same run. The model
+agrees within 0.12% (specification limit 2%). doc/transfer.rst gives the
+fits at slow and fast, which agree within 0.31% and 0.88%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Q
+     - 9.768 pC
+   * - td
+     - 3.140 ns
+   * - residue
+     - -3.84 mV
+   * - gain
+     - 0.99973
+   * - offset
+     - 3.3 nA
+   * - Ileak
+     - 0.018 nA
+   * - tau
+     - 498 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - IDDQ (uA)
+     - Chain (MHz)
+     - Model (MHz)
+     - Error (%)
+   * - 5.0
+     - 0.51067
+     - 0.51124
+     - 0.11
+   * - 20.0
+     - 2.0328
+     - 2.0353
+     - 0.12
+   * - 50.0
+     - 5.0347
+     - 5.0368
+     - 0.04
+
+9. Drawn blocks
+===============
+
+The header and the OTA are drawn by KLayout scripts from the kit's PCells
+(``make layout``). Each passes the kit's DRC and signoff's LVS in its own
+configuration, and every bench of the whole run simulates it extracted. The
+header holds MS and MC as four 2.5u/1u units each in one common-centroid row
+(ABBABAAB) between two dummies, MB beside them, and MK in its own well on
+VCOPY. The OTA holds its input pair in two rows that mirror each other, the
+mirror in half units over two rows, the fold cascodes and fold resistors
+interleaved, the nulling resistor and the Miller capacitor.
+
+The table gives each drawn block's own row in the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Row
+     - Limit
+     - Worst
+   * - porci_header
+     - 494
+     - copy_ratio, copy to sense ratio at 5 uA, drains held equal
+     - -0.2 to 0.2%
+     - -0.022%, fast
+   * - porci_ota
+     - 26,188
+     - ota_gain, open-loop DC gain with MK's gate as load
+     - at least 72 dB
+     - 78.8 dB, fast
+
+.. image:: porci_header_layout.png
+
+.. image:: porci_ota_layout.png
+
+The conversion logic goes through the stock OpenROAD flow scripts on the
+IHP SG13G2 standard cells (``make flow``), with the slow and fast Liberty
+corners repaired together.
+
+The table gives the routed block of the whole run. Timing is judged
+with one Liberty corner loaded at a time on the routed layout with its
+extracted parasitics and a 5% derate. clk is timed at 10 MHz and OSC at
+50 MHz, nearly twice the frequency that a shorted monitored block gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, of them flops
+     - 448, 61
+   * - Cell area
+     - 6,298 um2
+   * - Die area
+     - 24,221 um2
+   * - Routing and antenna violations
+     - 0
+   * - Worst setup slack, slow (1.08 V, 125 C)
+     - 17.57 ns
+   * - Worst hold slack, fast (1.32 V, -40 C)
+     - 0.110 ns
+
+10. Planted faults
+==================
+
+Each fault below is a patch that signoff applies to a copy of the project,
+and each must make the named row fail. The whole run gives the figure that
+each one reached.
+
+The table lists the four faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row
+     - Figure reached
+   * - tests/faults/switch_refill_gate.patch
+     - refill device of the reset switch's middle node gated by EN instead of ENB
+     - copy_error
+     - 1.077 of limit, fast, 5 uA
+   * - tests/faults/ramp_unit_on_vth.patch
+     - one 2 pF ramp unit on VTH instead of VRAMP, which moves the fitted Q by 12%
+     - function_tt
+     - 5.70 LSB, tt, 50 uA
+   * - tests/faults/header_copy_drain.patch
+     - one copy unit of the drawn header strapped to VMON
+     - copy_ratio (porci_header)
+     - -40.0%, every corner
+   * - tests/faults/conv_flag_at_limit.patch
+     - flag on code >= limit instead of code > limit
+     - logic_bench
+     - 5 checks failed
+
+11. Open items
+==============
+
+Every row of the specification is measured and met, and signoff/pending
+lists nothing. The items below are known and not closed.
+
+* The stretch row settling_stretch is missed, with 2.29 us at slow against
+  2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's
+  margin with the drawn wiring (design notes 3.2).
+* The osc bench's dead time is 4.51 ns at slow and at most 4.59 ns at the
+  crossings, against the plan's 4.5 ns budget. The nonlinearity that the
+  budget serves is 0.35% against the 1% limit (design notes 1.7).
+* Off-mode supply current at fast was not traced (design notes 2.9).
+* The bias and the oscillator are not drawn, and are simulated from their
+  schematics with estimated wire loads.

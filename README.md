@@ -52,14 +52,16 @@ schematics with estimated wire loads.
 The table gives the results of the whole run `signoff run signoff/porci.toml`
 at the three locked corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff
 1.32 V 125 C), with the header and OTA extracted and the bias and oscillator
-from the schematic. signoff calls such a run schematic, because two blocks
-are not drawn yet.
+from the schematic, the logic in Icarus and through the OpenROAD flow.
+signoff calls such a run schematic, because two blocks are not drawn. The
+last line of the run is SIGNOFF PASS. doc/datasheet.rst gives every row at
+each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | copy_error, copy error over (1% + 0.25 uA) | at most 1 | 0.076 | fast, 20 uA | met |
 | copy_sigma, copy error sigma at 20 uA, 30 samples | at most 2% | 1.40% | tt | met |
-| mode_change, monitored current change between modes | at most 0.5% | 0.00005% | slow, 20 uA | met |
+| mode_change, monitored current change between modes | at most 0.5% | 0.00005% | fast, 5 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
 | settling, 20% step from 20 uA | at most 5 us | 2.29 us | slow | met |
 | phase_margin, at 5 and 50 uA | at least 55 deg | 67.3 deg | fast, 50 uA | met |
@@ -67,10 +69,17 @@ are not drawn yet.
 | power, analog part | at most 100 uW | 59.2 uW | tt, 50 uA | met |
 | startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.31 us | slow | met |
 | function, wrong code or flag, 64-cycle window | 0 | 0 | every corner and load | met |
-| function_tt, code against nominal gain | at most 3 LSB | 0.43 LSB | tt, 50 uA | met |
+| function_tt, code against nominal gain | at most 3 LSB | 0.30 LSB | tt, 50 uA | met |
+| model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.12% | tt, 20 uA | met |
+| logic_bench, failed checks of the logic bench | 0 | 0 | 24 cases | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | met |
+| flow_violations, routing and antenna | 0 | 0 | | met |
+| setup_slack, slow and fast, 5% derate | at least 0 ns | 17.57 ns | slow | met |
+| hold_slack, slow and fast, 5% derate | at least 0 ns | 0.110 ns | fast | met |
+| logic_power, flow estimate at 8 MHz | none | 39.7 uW | tt | measured (stretch) |
 | copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.025% | tt | met (stretch) |
 | settling_stretch | at most 2 us | 2.29 us | slow | missed (stretch) |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | not built, pending |
+| monitor_power_uw goal, power plus logic_power | at most 100 uW | 98.9 uW | tt | met |
 
 The drawn blocks have configurations of their own, which run the kit's DRC,
 signoff's LVS and one row each on the extracted block alone. Both pass DRC
@@ -82,10 +91,11 @@ with no violation and match their schematics.
 | signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load | at least 72 dB | 78.8 dB, fast | met |
 
 The stretch settling row was lost when the Miller capacitor grew to keep the
-loop's margin with the drawn wiring (design notes 3.2). Rows that are missed
-or not built yet are listed with their reasons in `signoff/pending`, which CI
-prints. `make crossings` runs each block's shortest bench at the corner
-crossings and writes doc/crossings.rst.
+loop's margin with the drawn wiring (design notes 3.2). `signoff/pending`,
+which CI prints, is empty. Four planted faults, two in circuits, one in the
+header's layout and one in the logic, are each caught by their row.
+`make crossings` runs each block's shortest bench at the corner crossings
+and writes doc/crossings.rst.
 
 ## 3. Set-up
 
@@ -96,6 +106,14 @@ Python 3.11, and OpenROAD with Yosys and the OpenROAD flow scripts under
 `FLOW_HOME` for the logic flow. `.ci/run` makes a virtual environment under
 `build/` with numpy, scipy, pytest, psutil, matplotlib and the klayout
 module, which runs the kit's PCells for the layout scripts.
+
+Two commands set up and check a fresh clone. The first installs the Python
+packages and then runs the second, which is the test command that CI runs.
+
+```
+bash .ci/run
+make test
+```
 
 | Command | What it does |
 |---|---|
@@ -116,26 +134,27 @@ Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## 4. Conversion
 
-The nominal transfer is f = I / (Q + I td). The osc bench of the whole run
-gives Q = 9.69 pC and td = 3.30 ns at typical (schematic oscillator), so the
-64-cycle window at 8 MHz reads about 4.1, 16.4 and 40.6 at 5, 20 and 50 uA,
-and the 1024-cycle window about 66, 262 and 649. The convert bench releases
-rst_n 5 us after TEST rises and raises start one clk cycle later. A rising
-edge of start, sampled on clk while idle, begins one conversion. Start is
-ignored while busy, a start held through reset starts nothing, and done stays
-high until the next accepted edge.
+The nominal transfer is f = I / (Q + I td), with Q = 9.77 pC and
+td = 3.14 ns from the model bench's fit at typical, so the 64-cycle window at
+8 MHz reads about 4.1, 16.3 and 40.3 at 5, 20 and 50 uA, and the 1024-cycle
+window about 65, 260 and 645. The convert bench fits the model at its own
+corner and expects the code of that fit. It releases rst_n 5 us after TEST
+rises and raises start one clk cycle later. A rising edge of start, sampled
+on clk while idle, begins one conversion. Start is ignored while busy, a
+start held through reset starts nothing, and done stays high until the next
+accepted edge.
 
 The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA stays
 below the 1023 saturation. Slower clocks, down to 1 MHz, may use the 64-cycle
-window only.
+window only. doc/datasheet.rst gives the timing, the model and the transfer.
 
 ## 5. Waveforms
 
 The conversion deck of the convert bench was run once more at tt, 20 uA,
 saving the internal nodes (header and OTA extracted, bias and oscillator
 schematic). Between 8 and 14 us VRAMP ramps from -6 mV to 0.599 V at
-1.22 V/us, and OSC gives a 1.24 ns pulse every 0.492 us, 0.8% longer than the
-nominal transfer's 0.488 us. VTH reads 0.599 V at each decision. The OTA
+1.22 V/us, and OSC gives a 1.24 ns pulse every 0.492 us, within 0.1% of the
+nominal transfer's 0.4916 us. VTH reads 0.599 V at each decision. The OTA
 output holds MK's gate at 0.666 V within 10 mV. VMON - VCOPY is kicked to
 1.75 mV by each reset and falls to -0.57 mV as the ramp rises, and its time
 average is -0.013 mV against a 27.9 mV drop. MK's drain current averages
