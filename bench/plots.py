@@ -8,7 +8,6 @@
 
 import csv
 import os
-import re
 import sys
 
 import matplotlib
@@ -20,6 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from porci.fit import read_figures  # noqa: E402
 from porci.nominal import nominal_code  # noqa: E402
 from porci.raw import read_raw  # noqa: E402
 
@@ -36,14 +36,14 @@ class PlotError(RuntimeError):
     """A run that a plot needs is missing or incomplete."""
 
 
-def printed(path, name):
-    """A figure that a bench or its post script printed as 'name = value'."""
+def printed(path, names):
+    """Figures that a bench or its post script printed as 'name = value'."""
     if not os.path.isfile(path):
         raise PlotError("%s is missing" % path)
-    matches = re.findall(r"^%s\s*=\s*(\S+)" % re.escape(name), open(path).read(), re.M)
-    if not matches:
-        raise PlotError("%s prints no %s" % (path, name))
-    return float(matches[-1])
+    try:
+        return read_figures(open(path).read(), names)
+    except ValueError as error:
+        raise PlotError("%s: %s" % (path, error)) from None
 
 
 def figure():
@@ -65,7 +65,9 @@ def oscillator():
     fig, axis = figure()
     for corner in CORNERS:
         log = os.path.join(RUN, "osc", corner, "post.log")
-        freqs = [printed(log, "f%d_mhz" % int(1e6 * current)) for current in OSC_RAMP]
+        names = ["f%d_mhz" % int(1e6 * current) for current in OSC_RAMP]
+        found = printed(log, names)
+        freqs = [found[name] for name in names]
         axis.plot(1e6 * np.array(OSC_RAMP), freqs, "o-", label=corner)
     axis.set_xlabel("Ramp current (uA)")
     axis.set_ylabel("OSC frequency (MHz)")
@@ -83,7 +85,8 @@ def copy_error():
         errors = []
         for load in LOADS:
             log = os.path.join(RUN, "copy", "%s_iload_%g" % (corner, load), "run.log")
-            errors.append(printed(log, "err_pct") / 100 * printed(log, "iddq_ua"))
+            found = printed(log, ["err_pct", "iddq_ua"])
+            errors.append(found["err_pct"] / 100 * found["iddq_ua"])
         axis.plot(loads, errors, "o-", label=corner)
     axis.set_xlabel("IDDQ (uA)")
     axis.set_ylabel("Icopy - IDDQ (uA)")
