@@ -5,7 +5,7 @@
 // -----------------------------------------------------------------------------
 // Clock-domain crossings
 // -----------------------------------------------------------------------------
-//   CDC-GRAY   osc_gray[11:0]   OSC -> clk    two-flop synchroniser, Gray coded, released by rst_n
+//   CDC-GRAY   osc_gray[7:0]    OSC -> clk    two-flop synchroniser, Gray coded, released by rst_n
 //   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it,
 //                                              reset straight from rst_n
 //   CDC-RST    rst_n            pin -> clk    async assert, two-flop synchronised release
