@@ -394,6 +394,15 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    deck the model reads within 0.12% at tt, 0.31% at slow and 0.88% at fast
    (model bench runs of make transfer).
 
+2.18 Noise bench read the wrong plots and a mid-rail one-shot
+   ngspice numbers its plots across analysis types, so the first noise run's
+   spectra were not in plot noise1, and its integrated output noise is an
+   rms value, not a square, so the first threshold noise read 26 mV. The
+   bench now writes the spectra from the plot before the integrated one and
+   integrates them itself. With VRAMP held at VTH the one-shot has no still
+   state and settles mid-rail at DC whatever nodeset is given, so the bench
+   checks only that the pair is balanced (noise bench runs, tt).
+
 3. Layout
 =========
 
