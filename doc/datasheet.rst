@@ -517,8 +517,8 @@ The table lists the four faults.
 11. Open items
 ==============
 
-Every row of the specification is measured and met, and signoff/pending
-lists nothing. The items below are known and not closed.
+Every row of the specification is measured and met. signoff/pending lists
+only the missed stretch row below. The items below are known and not closed.
 
 * The stretch row settling_stretch is missed, with 2.29 us at slow against
   2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's

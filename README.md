@@ -92,7 +92,7 @@ with no violation and match their schematics.
 
 The stretch settling row was lost when the Miller capacitor grew to keep the
 loop's margin with the drawn wiring (design notes 3.2). `signoff/pending`,
-which CI prints, is empty. Four planted faults, two in circuits, one in the
+which CI prints, lists only that stretch row. Four planted faults, two in circuits, one in the
 header's layout and one in the logic, are each caught by their row.
 `make crossings` runs each block's shortest bench at the corner crossings
 and writes doc/crossings.rst.
