@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Analog part
 * ------------------------------------------------------------------------------
-XTOP   VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+XTOP   VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
 VMETER VCHARGE VRAMP 0
 VLOAD  VMON VLOAD 0
 XLOAD  VLOAD 0 STEP  porci_load
@@ -27,6 +27,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -20,7 +20,7 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
 VMETER VCHARGE VRAMP 0
 RHOLD  VRAMP HOLD {rhold}
 VHOLD  HOLD 0 {vhold}
@@ -34,6 +34,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * Copy path and load
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
 VMETER VCHARGE VRAMP 0
 RHOLD  VRAMP HOLD 1m
 VHOLD  HOLD 0 0.3
@@ -38,6 +38,8 @@ EOFF   HELD 0 VMON 0 1
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 1.0
 RVTH   VTHS VTH 10k
 VSTEPS STEPS 0 PWL(0 0 {tstep} 0 {tstep + 1n} {vdd})

@@ -21,7 +21,7 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP CHOP  porci_core
 VLOAD  VMON VLOAD 0
 XLOAD  VLOAD 0 STEP  porci_load
 VHOLD  VRAMP 0 0.3
@@ -33,6 +33,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 PWL(0 {vstart} {tramp} {vdd})
 VTESTS TESTS 0 PWL(0 {vstart} {tramp} {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEPS STEPS 0 PWL(0 0 {tstep} 0 {tstep + 1n} {vdd})

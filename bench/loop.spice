@@ -22,7 +22,7 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VOTA VGATE VRAMP VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VOTA VGATE VRAMP VRAMP CHOP  porci_core
 VPROBE VGATE VOTA DC 0 AC {acv}
 IPROBE 0 VOTA DC 0 AC {aci}
 VLOAD  VMON VLOAD 0
@@ -36,6 +36,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 DC {vdd} PWL(0 0 1u {vdd})
 VTESTS TESTS 0 DC {vdd} PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

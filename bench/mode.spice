@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP CHOP  porci_core
 VHOLD  VRAMP 0 0.3
 VLOAD  VMON VLOAD 0
 XLOAD  VLOAD 0 STEP  porci_load
@@ -28,6 +28,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 10u 0 10.001u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 * Analog chain and load
 * ------------------------------------------------------------------------------
-XTOP   VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+XTOP   VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
 VMETER VCHARGE VRAMP 0
 VLOAD  VMON VLOAD 0
 XLOAD  VLOAD 0 STEP  porci_load
@@ -28,6 +28,8 @@ XLOADN OSCB   OSC     0   0   sg13_lv_nmos w=0.55u l=0.13u ng=1
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -23,7 +23,7 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP  porci_core
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
 VMETER VCHARGE VRAMP 0
 VHOLD  VRAMP 0 DC {vhold} AC 1
 HCOPY  NCOPY 0 VMETER 1
@@ -37,6 +37,8 @@ COSC   OSC 0 20f
 VDD    VDD 0 DC {vdd} PWL(0 0 1u {vdd})
 VTESTS TESTS 0 DC {vdd} PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 DC {vth} AC 0
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -5,7 +5,7 @@
 * the ramp connection (VCHARGE, VRAMP) so that the benches can open the loop
 * or measure the copied current. porci closes both.
 
-.subckt porci_core VDD VSS VMON TEST VTH OSC VOTA VGATE VCHARGE VRAMP
+.subckt porci_core VDD VSS VMON TEST VTH OSC VOTA VGATE VCHARGE VRAMP CHOP
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -30,12 +30,13 @@ CWTESTB  TESTB   VSS  80f    ; enable runs to every block
 CWIOTA   IOTA    VSS  20f    ; bias lines
 CWIOSC   IOSC    VSS  40f
 CWOSC    OSC     VSS  30f    ; to the logic
+CWCHOP   CHOP    VSS  30f    ; from the logic
 
 .ends porci_core
 
 * ------------------------------------------------------------------------------
 * Closed top
 * ------------------------------------------------------------------------------
-.subckt porci VDD VSS VMON TEST VTH OSC
-XCORE    VDD VSS VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP  porci_core
+.subckt porci VDD VSS VMON TEST VTH OSC CHOP
+XCORE    VDD VSS VMON TEST VTH OSC VGATE VGATE VRAMP VRAMP CHOP  porci_core
 .ends porci
