@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON     ?= build/venv/bin/python
+VENV       := build/venv/installed
 IVERILOG   ?= iverilog
 COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
@@ -11,7 +12,26 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer plots test pytest signoff clean
+.PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer plots test pytest signoff clean
+
+# An empty HOME must work, so the tools get a folder of their own and pip
+# keeps no cache.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+export PIP_NO_CACHE_DIR              := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+venv: $(VENV)
+
+$(VENV): requirements.txt
+	mkdir -p $(HOME)
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -27,7 +47,7 @@ $(COSIM_VVP): $(RTL)
 # ------------------------------------------------------------------------------
 layout: $(LAYOUT)
 
-build/layout/%.gds: layout/%.py layout/draw.py
+build/layout/%.gds: layout/%.py layout/draw.py $(VENV)
 	$(PYTHON) layout/$*.py $@
 
 # The committed pictures of the drawn blocks
@@ -41,45 +61,45 @@ plots: layout-plots
 	$(PYTHON) bench/plots.py
 	$(PYTHON) bench/characteristics.py
 
-rules: layout
+rules: layout $(VENV)
 	$(PYTHON) layout/rules.py $(LAYOUT)
 
 # ------------------------------------------------------------------------------
 # Whole circuit converting 5, 20 and 50 uA at typical
 # ------------------------------------------------------------------------------
-convert: cosim
+convert: cosim layout $(VENV)
 	signoff sim signoff/porci.toml convert --corner tt --at iload=5e-6,20e-6,50e-6
 
 # ------------------------------------------------------------------------------
 # Logic bench and reset test in Icarus
 # ------------------------------------------------------------------------------
-logic:
+logic: $(VENV)
 	signoff sim signoff/porci.toml logic --corner tt
 
 # ------------------------------------------------------------------------------
 # Block benches at the corner crossings, outside CI
 # ------------------------------------------------------------------------------
-crossings:
+crossings: cosim layout $(VENV)
 	$(PYTHON) bench/crossings.py
 
 # ------------------------------------------------------------------------------
 # Bench load trim and start-up over process, supply and temperature
 # ------------------------------------------------------------------------------
 # About 5 minutes on two cores (JOBS sets them), so it stays out of 'make test'.
-load-sweep:
+load-sweep: $(VENV)
 	$(PYTHON) bench/load_sweep.py
 
 # ------------------------------------------------------------------------------
 # Code repeatability from .noise at three loads and corners
 # ------------------------------------------------------------------------------
-noise: layout
+noise: layout $(VENV)
 	$(PYTHON) bench/noise.py
 
 # ------------------------------------------------------------------------------
 # Logic flow of porci_conv with its timing and power, outside signoff
 # ------------------------------------------------------------------------------
 # The same script as the flow bench, about a minute on two cores.
-flow:
+flow: $(VENV)
 	PYTHON=$(PYTHON) flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
@@ -87,17 +107,17 @@ flow:
 # ------------------------------------------------------------------------------
 # The model bench runs at tt, slow and fast first, about 9 minutes on two
 # cores (JOBS sets them), and writes doc/transfer.rst.
-transfer: layout
+transfer: cosim layout $(VENV)
 	$(PYTHON) bench/transfer.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
 # ------------------------------------------------------------------------------
 # pytest exits with 5 when it collects nothing, which counts as a failure here.
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: cosim layout
+signoff: cosim layout $(VENV)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
