@@ -15,9 +15,11 @@
 .param vth   = 1.0
 .param trim_tmax = 20n
 
-* case times, the copy settles from start-up by the first
-.param tlow    = 7u
-.param thigh   = 10u
+* Case times. The copy settles with a time constant of about 1 us at slow,
+* so each held case is measured at least 4 us after start-up or the ramp's
+* step, and the running case 2 us after the release.
+.param tlow    = 12u
+.param thigh   = 17u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -59,20 +61,20 @@ let valid = 1
 * solver's own step control resolves the OSC pulses of about 1.2 ns, so the
 * step is left free up to 20 ns (a 1 ns cap gave the same figures in three
 * times the run time).
-let tstop = 10.5e-6 + 6*1.1e-11/itarget
+let tstop = 19e-6 + 6*1.1e-11/itarget
 tran 20n $&tstop
 
 * Ramp held at 0.1 V and at 0.6 V
-meas tran iddq_low  avg i(vload) from=6u to=7u
-meas tran icopy_low avg i(vhold) from=6u to=7u
-meas tran vgate_low avg v(vgate) from=6u to=7u
-meas tran iddq_high  avg i(vload) from=9u to=10u
-meas tran icopy_high avg i(vhold) from=9u to=10u
-meas tran vgate_high avg v(vgate) from=9u to=10u
+meas tran iddq_low   avg i(vload) from=11u to=12u
+meas tran icopy_low  avg i(vhold) from=11u to=12u
+meas tran vgate_low  avg v(vgate) from=11u to=12u
+meas tran iddq_high  avg i(vload) from=16u to=17u
+meas tran icopy_high avg i(vhold) from=16u to=17u
+meas tran vgate_high avg v(vgate) from=16u to=17u
 
 * Ramp running, whole periods from the first OSC edge after settling
 let half = v(vdd)[length(time) - 1]/2
-meas tran tfirst when v(osc)=$&half rise=1 from=10.5u
+meas tran tfirst when v(osc)=$&half rise=1 from=19u
 meas tran tlast  when v(osc)=$&half rise=last
 meas tran iddq_run  avg i(vload)  from=$&tfirst to=$&tlast
 meas tran icopy_run avg i(vmeter) from=$&tfirst to=$&tlast
