@@ -52,7 +52,6 @@ VSTEP  STEP 0 0
 
 .control
 set num_threads=1
-let valid = 1
 
 * ------------------------------------------------------------------------------
 * One transient, three cases
@@ -63,6 +62,7 @@ let valid = 1
 * times the run time).
 let tstop = 19e-6 + 6*1.1e-11/itarget
 tran 20n $&tstop
+let valid = 1
 
 * Ramp held at 0.1 V and at 0.6 V
 meas tran iddq_low   avg i(vload) from=11u to=12u
