@@ -2,8 +2,8 @@
 # characteristics.py   Datasheet table of every row at each corner
 # ==============================================================================
 # Reads build/signoff/porci/spec/values.csv and the mode bench's logs, which
-# the last whole run 'signoff run signoff/porci.toml' leaves, and the
-# specification's limits, and writes doc/characteristics.rst and
+# the last whole run 'signoff run signoff/porci.toml' leaves, the
+# specification's limits and the project's own rows, and writes doc/characteristics.rst and
 # doc/mode_change.rst, which are generated and committed with this script.
 
 import csv
@@ -20,6 +20,7 @@ from porci.rst import banner, table_head as list_head  # noqa: E402
 RUN     = os.path.join(ROOT, "build", "signoff", "porci", "spec")
 VALUES  = os.path.join(RUN, "values.csv")
 LIMITS  = os.path.join(ROOT, "signoff", "porci.limits.toml")
+CONFIG  = os.path.join(ROOT, "signoff", "porci.toml")
 OUTPUT  = os.path.join(ROOT, "doc", "characteristics.rst")
 MODE    = os.path.join(ROOT, "doc", "mode_change.rst")
 LOADS   = [5e-6, 20e-6, 50e-6]
@@ -78,18 +79,9 @@ def mode_table():
     return missing
 
 
-def main():
-    if not os.path.isfile(VALUES):
-        print("characteristics: %s is missing, run the whole sign-off first" % VALUES, file=sys.stderr)
-        return 1
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    with open(VALUES) as handle:
-        values = list(csv.DictReader(handle))
-
-    lines = table_head("characteristics.rst", "Every row of the specification at each corner",
-                       ["Row", "Figure", "Limit", "Unit"] + CORNERS)
-    missing = 0
+def row_lines(rows, values):
+    """Table body of the rows, worst value at each corner, and the figures missing."""
+    lines, missing = [], 0
     for row in rows:
         found = worst(row, [value for value in values if value["row"] == row["name"]])
         lines += ["   * - %s" % row["name"], "     - %s" % row["about"].replace("|", "\\|"),
@@ -104,12 +96,37 @@ def main():
                 missing += 1
             else:
                 lines.append("     - not run")
-    lines.append("")
+    return lines, missing
+
+
+def main():
+    if not os.path.isfile(VALUES):
+        print("characteristics: %s is missing, run the whole sign-off first" % VALUES, file=sys.stderr)
+        return 1
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    with open(CONFIG, "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    with open(VALUES) as handle:
+        values = list(csv.DictReader(handle))
+
+    columns = ["Row", "Figure", "Limit", "Unit"] + CORNERS
+    lines = table_head("characteristics.rst", "Every row of the specification at each corner", columns)
+    body, missing = row_lines(rows, values)
+    lines += body + [
+        "",
+        "The project holds its own rows to limits of its own choosing, which",
+        "the table below gives from the same run.",
+        "",
+    ] + list_head(columns)
+    body, missing_own = row_lines(own, values)
+    lines += body + [""]
+    missing += missing_own
     with open(OUTPUT, "w") as handle:
         handle.write("\n".join(lines))
     missing += mode_table()
     print("characteristics: %d rows, %d figures missing, tables in %s and %s"
-          % (len(rows), missing, os.path.relpath(OUTPUT, ROOT), os.path.relpath(MODE, ROOT)))
+          % (len(rows) + len(own), missing, os.path.relpath(OUTPUT, ROOT), os.path.relpath(MODE, ROOT)))
     return 1 if missing else 0
 
 

@@ -390,11 +390,13 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    Benches that hold VRAMP with a source through off mode (startup, and mode
    before TEST rises) drive the oscillator's reset switch, which holds VRAMP
    at ground in off mode, so the source delivers about 17.6 mA at fast. No
-   figure uses that current, and the copy is judged only in test mode. In
-   the same run the supply drew about 28 uA more than the load in off mode
-   at fast. No row measures off-mode supply current and its cause was not
-   traced (startup bench rerun at fast with the sources saved, made while
-   the OTA was reworked).
+   figure uses that current, and the copy is judged only in test mode. The
+   28 uA over the load that such a run once read from the supply in off mode
+   at fast is no figure of the macro, because the held ramp is not its off
+   state. The off bench leaves the ramp free and reads 0.028 uA at tt,
+   0.002 uA at slow and 1.57 uA at fast over the load's current (bench run,
+   closed top, 60 kohm load, header and OTA extracted), which the row
+   off_current holds to 3 uA at every corner.
 
 2.10 Bench reset held from time zero left the counter unknown
    The first logic bench started with rst_n already low. Icarus acts on an
