@@ -58,22 +58,15 @@ FLOW_LIBERTY=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib openroad_report st
 # ------------------------------------------------------------------------------
 # Power at typical, clk 8 MHz and OSC at 50 uA
 # ------------------------------------------------------------------------------
-# OpenSTA adds an input pin's default internal power to its state-dependent
-# groups at full weight, which counts each flop's clock energy about twice
-# against the Liberty's own reading of a default group. power.rpt is the
-# stock reading and gives the flow's figure. power_default_once.rpt reads a
-# copy of the typical Liberty whose default groups hold only in the states
-# that no other group names, and is printed beside it for comparison.
+# OpenSTA's stock reading of the typical Liberty gives the flow's figure.
 typical=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-"$python" -m porci.liberty "$typical" "$out/typical_bounded.lib"
 
 osc_period=$("$python" -c \
     "from porci.nominal import nominal_frequency; print(1e9 / nominal_frequency(50e-6))")
 export FLOW_CLK_PERIOD=125.0
 export FLOW_OSC_PERIOD=$osc_period
 
-FLOW_LIBERTY=$typical                 openroad_report power.tcl "$out/power.rpt"
-FLOW_LIBERTY=$out/typical_bounded.lib openroad_report power.tcl "$out/power_default_once.rpt"
+FLOW_LIBERTY=$typical openroad_report power.tcl "$out/power.rpt"
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -147,8 +147,7 @@ def flow_figures(directory):
         "setup_slack_ns":  setup,
         "hold_slack_ns":   hold,
         "pulse_slack_ns":  pulse,
-        "power_uw":              total_power_uw(_read(os.path.join(directory, "power.rpt"))),
-        "power_default_once_uw": total_power_uw(_read(os.path.join(directory, "power_default_once.rpt"))),
+        "power_uw":        total_power_uw(_read(os.path.join(directory, "power.rpt"))),
     }
 
 
@@ -164,8 +163,7 @@ def main(argv):
     print("violations = %d" % figures["violations"])
     for name in ("setup_slack_ns", "hold_slack_ns", "pulse_slack_ns"):
         print("%s = %.4f" % (name, figures[name]))
-    for name in ("power_uw", "power_default_once_uw"):
-        print("%s = %.3f" % (name, figures[name]))
+    print("power_uw = %.3f" % figures["power_uw"])
     return 0
 
 

@@ -36,7 +36,6 @@ def flow_directory(root):
     shutil.copy(os.path.join(CASES, "route_drc.rpt"), reports / "5_route_drc.rpt")
     for name in ("sta_slow.rpt", "sta_fast.rpt", "power.rpt"):
         shutil.copy(os.path.join(CASES, name), root / name)
-    shutil.copy(os.path.join(CASES, "power.rpt"), root / "power_default_once.rpt")
     return root
 
 
