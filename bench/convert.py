@@ -33,11 +33,13 @@ def main():
     for name, value in {**fit.figures(), **loads}.items():
         emit(name, value)
 
-    # load trim
+    # load trim, with CHOP held low as before a window
     text = simulate(folder, "trim", "convert bench, load trim",
                     ".param lload = 50u\n"
                     ".include %s/convert_analog.inc\n"
                     ".include %s/porci_trim.inc\n"
+                    "VCHOPS CHOPS 0 0\n"
+                    "RCHOP  CHOPS CHOP 100\n"
                     ".control\nprint lbest\n.endc\n" % (BENCH, BENCH))
     match = re.search(r"^lbest\s*=\s*(\S+)", text, re.M)
     if not match:

@@ -5,6 +5,7 @@
 * earlier than the datasheet asks, and start follows one clk cycle later. The
 * first conversion after reset is the one judged. The bench script sets lload.
 * A zero-volt meter between MK's drain and the ramp gives the copied current.
+* CHOP is driven by the logic in the conversion run and held low in the trim.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
@@ -27,8 +28,6 @@ COSC   OSC 0 20f
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
-VCHOPS CHOPS 0 0
-RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0

@@ -23,6 +23,7 @@ WINDOW_CYCLES = 64
 SYNC_CYCLES   = 2
 LIMIT         = 30
 COPY_CHECK    = 0.03
+CHOP_SLIP     = 0.1      # CHOP toggle off its clk edge, in cycles
 CODE_BITS     = ["v(c%d)" % bit for bit in range(10)]
 
 
@@ -70,6 +71,34 @@ def judge(code, flag, edges, expected, flag_wanted):
     if abs(code - expected) > 2:
         reasons.append("code %d against %.2f from this corner's model fit" % (code, expected))
     return reasons
+
+
+def chop_toggles(t, chop, level, t_start, period, cycles):
+    """CHOP's rise and fall in clk cycles after the window opened, and the reasons it failed.
+
+    A chopped window holds one rise a quarter of the way in and one fall three
+    quarters of the way in, with CHOP low where the window opens and closes.
+    """
+    t_stop = t_start + cycles * period
+    rises = crossings(t, chop, level, "rise")
+    falls = crossings(t, chop, level, "fall")
+    rises = rises[(rises > t_start) & (rises < t_stop)]
+    falls = falls[(falls > t_start) & (falls < t_stop)]
+    reasons = []
+    for name, moment in (("opens", t_start), ("closes", t_stop)):
+        if np.interp(moment, t, chop) > level:
+            reasons.append("CHOP high where the window %s" % name)
+    if rises.size != 1 or falls.size != 1:
+        reasons.append("CHOP rose %d and fell %d times in the window, once each expected"
+                       % (rises.size, falls.size))
+        return None, None, reasons
+
+    rise = (rises[0] - t_start) / period
+    fall = (falls[0] - t_start) / period
+    for name, value, wanted in (("rose", rise, cycles / 4), ("fell", fall, 3 * cycles / 4)):
+        if abs(value - wanted) > CHOP_SLIP:
+            reasons.append("CHOP %s %.2f cycles into the window, %g expected" % (name, value, wanted))
+    return rise, fall, reasons
 
 
 # ------------------------------------------------------------------------------
@@ -229,14 +258,21 @@ def convert(fit):
         raise PostError("copied current %.4g A is more than %.0f%% from IDDQ %.4g A"
                         % (icopy, 100 * COPY_CHECK, iddq))
 
+    # the conversion runs chopped
+    rise, fall, reasons = chop_toggles(t, plot["v(chop)"], level, t_start, period, WINDOW_CYCLES)
+
     window = WINDOW_CYCLES * period
     iload = float(environment("SIGNOFF_ILOAD"))
     corner = environment("SIGNOFF_CORNER")
     expected = fit.code(window, iddq)
-    for reason in judge(code, flag, edges, expected, expected_flag(window, iload)):
+    reasons += judge(code, flag, edges, expected, expected_flag(window, iload))
+    for reason in reasons:
         print("convert: %s" % reason)
         failures += 1
 
+    if rise is not None:
+        emit("chop_rise_cycles", rise)
+        emit("chop_fall_cycles", fall)
     emit("icopy_ua", 1e6 * icopy)
     emit("code", code)
     emit("edges", edges)

@@ -5,12 +5,15 @@
 // -----------------------------------------------------------------------------
 // Clock-domain crossings
 // -----------------------------------------------------------------------------
-//   CDC-GRAY   osc_gray[7:0]    OSC -> clk    two-flop synchroniser, Gray coded, released by rst_n
-//   CDC-START  start            pin -> clk    two-flop synchroniser, edge detect after it,
-//                                              reset straight from rst_n
-//   CDC-RST    rst_n            pin -> clk    async assert, two-flop synchronised release
-//   CDC-ORST   rst_n            pin -> OSC    async assert and release, no synchroniser
-//   STATIC     limit, short_win pin -> clk    held steady by the tester during a conversion
+//   CDC-GRAY   osc_gray[7:0]       OSC -> clk    two-flop synchroniser, Gray coded, released by rst_n
+//   CDC-START  start               pin -> clk    two-flop synchroniser, edge detect after it,
+//                                                 reset straight from rst_n
+//   CDC-RST    rst_n               pin -> clk    async assert, two-flop synchronised release
+//   CDC-ORST   rst_n               pin -> OSC    async assert and release, no synchroniser
+//   STATIC     limit, short_win,   pin -> clk    held steady by the tester during a conversion,
+//              chop_en                           short_win and chop_en taken at the start
+//   CDC-CHOP   chop                clk -> OTA    straight from a flop, so the chopper's switches
+//                                                 never see a glitch
 
 `timescale 1ns/1ps
 
@@ -19,11 +22,13 @@ module porci_conv (
     input  logic       rst_n,
     input  logic       start,
     input  logic       short_win,
+    input  logic       chop_en,
     input  logic       osc,
     input  logic [9:0] limit,
     output logic [9:0] code,
     output logic       flag,
-    output logic       done
+    output logic       done,
+    output logic       chop
 );
 
     // -------------------------------------------------------------------------
@@ -33,6 +38,7 @@ module porci_conv (
     localparam int         SUM_BITS     = 11;
     localparam int         WINDOW_LONG  = 1024;
     localparam int         WINDOW_SHORT = 64;
+    localparam int         SYNC_STAGES  = 2;
     localparam logic [9:0] CODE_MAX     = 10'd1023;
 
     // -------------------------------------------------------------------------
@@ -135,27 +141,51 @@ module porci_conv (
     assign code_next = (sum > SUM_BITS'(CODE_MAX)) ? CODE_MAX : sum[9:0];
 
     // -------------------------------------------------------------------------
+    // Chop toggles
+    // -------------------------------------------------------------------------
+    // The counted window opens at the clk edge where the synchronisers first
+    // sample start and the OSC count, SYNC_STAGES edges before busy rises, so
+    // each toggle is decoded that much earlier in cycle. chop then rises a
+    // quarter and falls three quarters of the window after it opened, and
+    // holds each state for half the counted window.
+    function automatic logic [9:0] toggle_cycle(input int window, input int quarters);
+        return 10'(quarters * window / 4 - SYNC_STAGES - 1);
+    endfunction
+
+    localparam logic [9:0] RISE_SHORT = toggle_cycle(WINDOW_SHORT, 1);
+    localparam logic [9:0] FALL_SHORT = toggle_cycle(WINDOW_SHORT, 3);
+    localparam logic [9:0] RISE_LONG  = toggle_cycle(WINDOW_LONG,  1);
+    localparam logic [9:0] FALL_LONG  = toggle_cycle(WINDOW_LONG,  3);
+
+    // -------------------------------------------------------------------------
     // Window control
     // -------------------------------------------------------------------------
     logic       start_edge;
     logic       busy;
     logic       window_short;
+    logic       window_chop;
     logic [9:0] cycle;
     logic       window_end;
+    logic       chop_rise;
+    logic       chop_fall;
 
     assign start_edge = sync_start[1] & ~start_last;
     assign window_end = window_short ? (cycle == 10'(WINDOW_SHORT - 1))
                                      : (cycle == 10'(WINDOW_LONG - 1));
+    assign chop_rise  = window_chop & (cycle == (window_short ? RISE_SHORT : RISE_LONG));
+    assign chop_fall  = cycle == (window_short ? FALL_SHORT : FALL_LONG);
 
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             sample_last  <= '0;
             busy         <= 1'b0;
             window_short <= 1'b0;
+            window_chop  <= 1'b0;
             cycle        <= '0;
             code         <= '0;
             flag         <= 1'b0;
             done         <= 1'b0;
+            chop         <= 1'b0;
         end else begin
             // Reference sample taken every cycle, so a new window adds no earlier counts
             sample_last <= sample;
@@ -164,6 +194,7 @@ module porci_conv (
                 if (start_edge) begin
                     busy         <= 1'b1;
                     window_short <= short_win;
+                    window_chop  <= chop_en;
                     cycle        <= '0;
                     code         <= '0;
                     flag         <= 1'b0;
@@ -172,6 +203,8 @@ module porci_conv (
             end else begin
                 code  <= code_next;
                 cycle <= cycle + 1'b1;
+                if (chop_rise)      chop <= 1'b1;
+                else if (chop_fall) chop <= 1'b0;
                 if (window_end) begin
                     busy <= 1'b0;
                     done <= 1'b1;

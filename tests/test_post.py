@@ -7,7 +7,15 @@ import pytest
 
 from porci.fit import ModelFit
 from porci.nominal import NOMINAL_CHARGE, NOMINAL_DEAD_TIME, nominal_code
-from porci.post import LIMIT, PostError, expected_flag, judge, startup_figures, window_mean
+from porci.post import (
+    LIMIT,
+    PostError,
+    chop_toggles,
+    expected_flag,
+    judge,
+    startup_figures,
+    window_mean,
+)
 
 WINDOW = 64 * 125e-9
 
@@ -74,6 +82,47 @@ def test_code_off_the_fit_fails_by_more_than_two():
     expected = TT.code(WINDOW, 50e-6)
     assert judge(int(expected) + 2, 1, int(expected) + 2, expected, 1) == []
     assert judge(round(1.14 * expected), 1, round(1.14 * expected), expected, 1)
+
+
+# ------------------------------------------------------------------------------
+# CHOP toggles
+# ------------------------------------------------------------------------------
+PERIOD  = 125e-9
+OPENS   = 6.5e-6
+HIGH    = 1.2
+
+
+def chop_wave(rises, falls, edge=1e-9, lag=0.5e-9):
+    """CHOP with 1 ns edges at the clk edges given in cycles after the window opened."""
+    t = np.arange(5e-6, 16e-6, 0.25e-9)
+    chop = np.zeros(t.size)
+    for rise, fall in zip(rises, falls):
+        start = OPENS + rise * PERIOD + lag
+        stop = OPENS + fall * PERIOD + lag
+        chop = np.maximum(chop, np.clip((t - start) / edge, 0, 1) * np.clip((stop + edge - t) / edge, 0, 1))
+    return t, HIGH * chop
+
+
+def test_chop_toggles_at_a_quarter_and_three_quarters():
+    t, chop = chop_wave([16], [48])
+    rise, fall, reasons = chop_toggles(t, chop, HIGH / 2, OPENS, PERIOD, 64)
+    assert reasons == []
+    assert rise == pytest.approx(16.008, abs=1e-3)
+    assert fall == pytest.approx(48.008, abs=1e-3)
+
+
+@pytest.mark.parametrize("rises, falls, words", [
+    ([17], [49], "rose 17.0"),            # a cycle late, half the window still high
+    ([16], [47], "fell 47.0"),            # a cycle short
+    ([], [], "rose 0 and fell 0"),        # never chopped
+    ([16, 40], [32, 48], "rose 2"),       # toggled twice
+    ([-4], [48], "opens"),                # high when the window opened
+    ([16], [70], "closes"),               # still high when it closed
+])
+def test_wrong_chop_pattern_fails(rises, falls, words):
+    t, chop = chop_wave(rises, falls)
+    _, _, reasons = chop_toggles(t, chop, HIGH / 2, OPENS, PERIOD, 64)
+    assert reasons and any(words in reason for reason in reasons)
 
 
 # ------------------------------------------------------------------------------
