@@ -11,6 +11,7 @@ from ngspice import BENCH, simulate
 
 from porci.fit import (
     ModelFit,
+    chopped_copy_lines,
     copy_line,
     copy_time_constant,
     level_at_edges,
@@ -39,7 +40,7 @@ T_STEP_END   = 11e-6
 STEP_RANGE   = (0.1, 0.4)
 
 OSC_SAVED    = "v(osc) v(vdd) v(vramp) v(xosc.gate) v(vth)"
-COPY_SAVED   = "i(vmeter) i(vload) i(voff) v(vdd) v(vmon)"
+COPY_SAVED   = "i(vmeter) i(vload) i(voff) v(vdd) v(vmon) v(chop)"
 
 
 # Bench load lengths for LOADS at the locked corners, interpolated on log
@@ -103,44 +104,57 @@ def oscillator_runs(folder):
 
 
 # ------------------------------------------------------------------------------
-# Copy path at two loads, with a step at the first
+# Copy path at two loads in each CHOP state, with a step at the first
 # ------------------------------------------------------------------------------
+# CHOP state, load index, and whether the run steps the load
+COPY_RUNS = [(0, 0, True), (0, 1, False), (1, 0, False), (1, 1, False)]
+
+
 def copy_runs(folder):
     lengths = load_lengths(environment("SIGNOFF_CORNER"))
     lines = [".param lload = %.6e" % lengths[0],
              ".include %s/fit_copy.inc" % BENCH,
              ".control", "set num_threads=1", "set filetype=binary"]
-    for index, length in enumerate(lengths):
-        # the second run's step never comes
-        t_step, t_stop = (T_SETTLED, T_STEP_END) if index == 0 else (1.0, T_SETTLED)
-        lines += ["alterparam lload = %.6e" % length,
-                  "alterparam tstep = %.6e" % t_step, "reset", "save %s" % COPY_SAVED,
+    for index, (state, load, stepped) in enumerate(COPY_RUNS):
+        # a run without a step has it after its end
+        t_step, t_stop = (T_SETTLED, T_STEP_END) if stepped else (1.0, T_SETTLED)
+        lines += ["alterparam lload = %.6e" % lengths[load],
+                  "alterparam tstep = %.6e" % t_step,
+                  "alterparam chopstate = %d" % state, "reset", "save %s" % COPY_SAVED,
                   "tran 20n %.6e" % t_stop, "write fit_copy_%d.raw" % index]
     lines += [".endc", ""]
     simulate(folder, "fit_copy", "model fit, copy path", "\n".join(lines))
 
-    iddq, icopy, leakage = [], [], []
-    for index in range(len(LOADS)):
+    iddq = {0: [], 1: []}
+    icopy = {0: [], 1: []}
+    leakage = []
+    for index, (state, load, stepped) in enumerate(COPY_RUNS):
         plot = read_raw(os.path.join(folder, "fit_copy_%d.raw" % index))
         t = plot["time"]
+        high = plot["v(chop)"][-1] > 0.5 * plot["v(vdd)"][-1]
+        if high != bool(state):
+            raise PostError("CHOP is %s in the state %d run" % ("high" if high else "low", state))
         window = (T_SETTLED - T_AVERAGE, T_SETTLED)
-        load = window_average(t, plot["i(vload)"], *window)
+        current = window_average(t, plot["i(vload)"], *window)
         copy = window_average(t, plot["i(vmeter)"], *window)
-        if load <= 0 or abs(copy / load - 1) > COPY_CHECK:
-            raise PostError("the copy reads %.4g A against a load of %.4g A" % (copy, load))
-        iddq.append(load)
-        icopy.append(copy)
-        leakage.append(window_average(t, plot["i(voff)"], *window))
+        if current <= 0 or abs(copy / current - 1) > COPY_CHECK:
+            raise PostError("the copy reads %.4g A against a load of %.4g A in CHOP state %d"
+                            % (copy, current, state))
+        iddq[state].append(current)
+        icopy[state].append(copy)
+        if state == 0:
+            leakage.append(window_average(t, plot["i(voff)"], *window))
 
-        if index == 0:
-            step = plot["i(vload)"][-1] / load - 1
+        if stepped:
+            step = plot["i(vload)"][-1] / current - 1
             if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
                 raise PostError("the load stepped by %.1f%%" % (100 * step))
             tau = copy_time_constant(t, plot["i(vmeter)"], plot["i(vload)"], T_SETTLED)
 
     # MB's off current at the larger drop, where it is largest
-    gain, offset = copy_line(iddq, icopy, leakage[1])
-    return gain, offset, leakage[1], tau, iddq
+    gain, offset, offset_chop = chopped_copy_lines(
+        [copy_line(iddq[state], icopy[state], leakage[1]) for state in (0, 1)])
+    return gain, offset, offset_chop, leakage[1], tau, iddq[0]
 
 
 # ------------------------------------------------------------------------------
@@ -149,8 +163,8 @@ def copy_runs(folder):
 def fit_model(folder):
     """Model parameters at the run's corner, and the fit loads' currents."""
     charge, dead_time, residue = oscillator_runs(folder)
-    gain, offset, leakage, tau, iddq = copy_runs(folder)
+    gain, offset, offset_chop, leakage, tau, iddq = copy_runs(folder)
     fit = ModelFit(charge=charge, dead_time=dead_time, threshold=THRESHOLD, residue=residue,
-                   gain=gain, offset=offset, leakage=leakage, tau=tau)
+                   gain=gain, offset=offset, offset_chop=offset_chop, leakage=leakage, tau=tau)
     loads = {"fit_low_ua": 1e6 * iddq[0], "fit_high_ua": 1e6 * iddq[1]}
     return fit, loads

@@ -3,12 +3,13 @@
 * ==============================================================================
 * VRAMP is held at half the threshold through a zero-volt meter on MK's drain,
 * and VTH is raised to 1.0 V so that the comparator stays idle. The bench
-* script sets lload and the time of the load step.
+* script sets lload, the time of the load step and the CHOP state.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 30u
-.param tstep = 1
+.param lload     = 30u
+.param tstep     = 1
+.param chopstate = 0
 
 * ------------------------------------------------------------------------------
 * Copy path and load
@@ -38,7 +39,7 @@ EOFF   HELD 0 VMON 0 1
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
-VCHOPS CHOPS 0 0
+VCHOPS CHOPS 0 PWL(0 0 1u {chopstate * vdd})
 RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 1.0
 RVTH   VTHS VTH 10k

@@ -19,24 +19,30 @@ from porci.nominal import (  # noqa: E402
     NOMINAL_DEAD_TIME,
 )
 
-SOURCES = ["rtl/porci_conv.sv", "model/porci_model.sv"]
+SOURCES = ["model/porci_plusargs.sv", "rtl/porci_conv.sv", "model/porci_model.sv"]
 BENCH   = os.path.join("bench", "logic")
 
 # ------------------------------------------------------------------------------
 # Model parameters
 # ------------------------------------------------------------------------------
-# VTH sets only the model's ramp capacitance, since Q is given. The copy is
-# ideal, and settles in 300 ns.
+# VTH sets only the model's ramp capacitance, since Q is given. The copy
+# settles in 300 ns and has no error but for the offset suite's chopped
+# offset of 1 uA, near the chopper's 3-sigma toggle step, which makes the
+# CHOP states of each conversion show in its code.
 THRESHOLD_V = 0.6
 TAU_NS      = 300
+CHOPPED_NA  = 1000
 
+# Suite, Q, td and chopped offset in nA. Each suite runs with chop_en low and high.
 SUITES = [
-    ("nominal", NOMINAL_CHARGE, NOMINAL_DEAD_TIME),
-    ("fast",    FAST_CHARGE,    FAST_DEAD_TIME),
+    ("nominal", NOMINAL_CHARGE, NOMINAL_DEAD_TIME, 0),
+    ("fast",    FAST_CHARGE,    FAST_DEAD_TIME,    0),
+    ("offset",  NOMINAL_CHARGE, NOMINAL_DEAD_TIME, CHOPPED_NA),
 ]
+MODES = (0, 1)
 
 
-def model_plusargs(charge, dead_time):
+def model_plusargs(charge, dead_time, chopped_na=0):
     return [
         "+q_pc=%.6g" % (1e12 * charge),
         "+td_ns=%.6g" % (1e9 * dead_time),
@@ -44,6 +50,7 @@ def model_plusargs(charge, dead_time):
         "+residue_mv=0",
         "+gain=1",
         "+offset_na=0",
+        "+offset_chop_na=%g" % chopped_na,
         "+leak_na=0",
         "+tau_ns=%g" % TAU_NS,
     ]
@@ -56,7 +63,8 @@ def compile_bench(folder, top):
     image = os.path.join(folder, top + ".vvp")
     if os.path.exists(image):
         os.remove(image)
-    files = [os.path.join(ROOT, BENCH, top + ".sv")] + [os.path.join(ROOT, name) for name in SOURCES]
+    # the plusarg package comes first, since the model and the bench import it
+    files = [os.path.join(ROOT, name) for name in SOURCES] + [os.path.join(ROOT, BENCH, top + ".sv")]
     for path in files:
         if not os.path.isfile(path):
             raise LogicError("%s is missing" % path)
@@ -92,16 +100,19 @@ def main():
     conversion = compile_bench(folder, "porci_conv_tb")
     reset = compile_bench(folder, "porci_conv_reset_tb")
 
-    # conversion cases
+    # conversion cases in both modes
     cases = failures = 0
-    for suite, charge, dead_time in SUITES:
-        text, code = simulate(folder, conversion, "logic_" + suite,
-                              model_plusargs(charge, dead_time) + ["+suite=" + suite])
-        found = bench_counts(text, code)
-        for line in report_lines(text):
-            print("logic: %s %s" % (suite, line))
-        cases += found["cases"]
-        failures += found["failures"]
+    for suite, charge, dead_time, chopped_na in SUITES:
+        for mode in MODES:
+            name = "%s_chop_en_%d" % (suite, mode)
+            text, code = simulate(folder, conversion, "logic_" + name,
+                                  model_plusargs(charge, dead_time, chopped_na)
+                                  + ["+suite=" + suite, "+chop_en=%d" % mode])
+            found = bench_counts(text, code)
+            for line in report_lines(text):
+                print("logic: %s %s" % (name, line))
+            cases += found["cases"]
+            failures += found["failures"]
 
     # reset test
     text, code = simulate(folder, reset, "logic_reset",
@@ -113,6 +124,7 @@ def main():
     print("reset_edges = %d" % found["edges_checked"])
     print("reset_conversions_short = %d" % found["conversions_short"])
     print("reset_conversions_long = %d" % found["conversions_long"])
+    print("reset_conversions_chopped = %d" % found["conversions_chopped"])
     print("unknown_outputs = %d" % found["unknown_outputs"])
 
 

@@ -17,7 +17,8 @@ from porci.measure import crossings
 from porci.post import PostError, emit, environment
 from porci.raw import read_raw
 
-MODEL = [os.path.join(ROOT, "model", name) for name in ("porci_model_tb.sv", "porci_model.sv")]
+MODEL = [os.path.join(ROOT, "model", name)
+         for name in ("porci_plusargs.sv", "porci_model_tb.sv", "porci_model.sv")]
 
 # ------------------------------------------------------------------------------
 # Chain runs

@@ -18,7 +18,8 @@ from porci.transfer import MISS_LSB, code_error, read_conversions, worst_error  
 
 OUT     = os.path.join(ROOT, "build", "transfer")
 OUTPUT  = os.path.join(ROOT, "doc", "transfer.rst")
-SOURCES = ["model/porci_transfer_tb.sv", "model/porci_model.sv", "rtl/porci_conv.sv"]
+SOURCES = ["model/porci_plusargs.sv", "model/porci_transfer_tb.sv", "model/porci_model.sv",
+           "rtl/porci_conv.sv"]
 CORNERS = ["tt", "slow", "fast"]
 
 # ------------------------------------------------------------------------------
@@ -74,7 +75,7 @@ def sweep(image, fit, window, clock_mhz):
         raise ValueError("the sweep ran a %d-cycle window" % cycles)
     rows = []
     for current, code in pairs:
-        expected = fit.code(window * clock_s, current)
+        expected = fit.code(window * clock_s, current, chopped=True)
         error = code_error(code, expected)
         rows.append({"current_ua": 1e6 * current, "code": code, "expected": expected,
                      "error_lsb": error, "miss": abs(error) >= MISS_LSB})
@@ -126,15 +127,17 @@ def write(fits, results, failures):
         "",
         "The model drove rtl/porci_conv.sv in Icarus from %g to %g uA of IDDQ in"
         % (FROM_UA, TO_UA),
-        "%g uA steps, one conversion at each current after 20 us of settling."
+        "%g uA steps, one chopped conversion at each current after 20 us of"
         % STEP_UA,
-        "Each code is compared with the window times Icopy / (Q + Icopy td),",
-        "where Icopy = gain (IDDQ - leak) + offset, and with 1023 where that",
-        "count is higher. A code %g LSB or more from it is a miss, because a"
+        "settling. Each code is compared with the periods of f = Icopy / (Q +",
+        "Icopy td) over half the window in each CHOP state, where Icopy is",
+        "gain (IDDQ - leak) + offset, plus offset_chop in state 0 and less it in",
+        "state 1, and with 1023 where that count is higher. A code %g LSB or"
         % MISS_LSB,
-        "count of whole periods in a fixed window lies within 1 LSB. The table",
-        "gives the worst error of each corner, window and clock, the current",
-        "where it occurred and the number of misses among %d conversions."
+        "more from it is a miss, because a count of whole periods in a fixed",
+        "window lies within 1 LSB. The table gives the worst error of each",
+        "corner, window and clock, the current where it occurred and the",
+        "number of misses among %d conversions."
         % len(next(iter(results.values()), [])),
         "",
     ] + table_head(["Corner", "Window, cycles", "Clock, MHz", "Worst error, LSB", "At, uA",

@@ -4,9 +4,12 @@
 
 `timescale 1ns/1ps
 
-module porci_model (
+module porci_model
+    import porci_plusargs::*;
+(
     input  real  iddq,
     input  logic test,
+    input  logic chop,
     output real  icopy,
     output real  vramp,
     output logic osc
@@ -22,28 +25,23 @@ module porci_model (
     real threshold;     // VTH, V
     real residue;       // ramp level left by the reset, V
     real gain;          // copy gain
-    real offset;        // copy offset, A
+    real offset;        // fixed copy offset, A
+    real offset_chop;   // copy offset whose sign follows CHOP, A
     real leakage;       // off bypass device current, A
     real tau;           // copy settling time constant, s
 
     real cramp;         // derived ramp capacitance, F
 
-    function automatic real plusarg(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "porci_model: plusarg +%s is missing", name);
-        return value;
-    endfunction
-
     initial begin
-        charge    = 1e-12 * plusarg("q_pc");
-        dead_time = 1e-9  * plusarg("td_ns");
-        threshold =         plusarg("vth_v");
-        residue   = 1e-3  * plusarg("residue_mv");
-        gain      =         plusarg("gain");
-        offset    = 1e-9  * plusarg("offset_na");
-        leakage   = 1e-9  * plusarg("leak_na");
-        tau       = 1e-9  * plusarg("tau_ns");
+        charge      = 1e-12 * real_plusarg("porci_model", "q_pc");
+        dead_time   = 1e-9  * real_plusarg("porci_model", "td_ns");
+        threshold   =         real_plusarg("porci_model", "vth_v");
+        residue     = 1e-3  * real_plusarg("porci_model", "residue_mv");
+        gain        =         real_plusarg("porci_model", "gain");
+        offset      = 1e-9  * real_plusarg("porci_model", "offset_na");
+        offset_chop = 1e-9  * real_plusarg("porci_model", "offset_chop_na");
+        leakage     = 1e-9  * real_plusarg("porci_model", "leak_na");
+        tau         = 1e-9  * real_plusarg("porci_model", "tau_ns");
         if (charge <= 0.0 || dead_time <= 0.0 || tau <= 0.0 || threshold <= residue)
             $fatal(1, "porci_model: Q, td, tau and VTH - residue must be positive");
         cramp = charge / (threshold - residue);
@@ -52,11 +50,12 @@ module porci_model (
     // -------------------------------------------------------------------------
     // Copy path
     // -------------------------------------------------------------------------
-    // Settled copy: Icopy = gain (IDDQ - Ileak) + offset in test mode, none off.
+    // Settled copy: Icopy = gain (IDDQ - Ileak) + offset +- offset_chop in test
+    // mode, none off. The chopped part adds in state 0 and subtracts in state 1.
     // The PMOS cascode can only source current, so the copy never goes negative.
-    function automatic real settled_copy(input real load, input logic mode);
+    function automatic real settled_copy(input real load, input logic mode, input logic state);
         real value;
-        value = mode ? gain * (load - leakage) + offset : 0.0;
+        value = mode ? gain * (load - leakage) + offset + (state ? -offset_chop : offset_chop) : 0.0;
         return (value > 0.0) ? value : 0.0;
     endfunction
 
@@ -147,7 +146,7 @@ module porci_model (
         i_state    = 0.0;
         v_state    = 0.0;
         #0;
-        i_target   = settled_copy(iddq, test);
+        i_target   = settled_copy(iddq, test, chop);
         mode_state = test;
 
         forever begin
@@ -169,11 +168,11 @@ module porci_model (
                         timed_out = 1'b1;
                         disable wait_event;
                     end else begin
-                        @(iddq or test);
+                        @(iddq or test or chop);
                     end
                 end
                 begin
-                    @(iddq or test);
+                    @(iddq or test or chop);
                     disable wait_event;
                 end
             join
@@ -192,7 +191,7 @@ module porci_model (
                 t_crossing = now_s();
             end else begin
                 // inputs changed
-                i_target   = settled_copy(iddq, test);
+                i_target   = settled_copy(iddq, test, chop);
                 mode_state = test;
                 if (!test) begin
                     resetting = 1'b0;

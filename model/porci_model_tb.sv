@@ -6,15 +6,19 @@
 
 module porci_model_tb;
 
+    import porci_plusargs::*;
+
     // -------------------------------------------------------------------------
     // Run settings
     // -------------------------------------------------------------------------
     // The current comes as +iddq_ua, and the model reads its own plusargs.
+    // CHOP stays in state 0, as in the chain runs compared with.
     localparam real SETTLE_NS = 20000.0;
     localparam int  PERIODS   = 200;
 
     real  iddq;
     logic test;
+    logic chop = 1'b0;
     real  icopy;
     real  vramp;
     logic osc;
@@ -22,6 +26,7 @@ module porci_model_tb;
     porci_model model (
         .iddq  (iddq),
         .test  (test),
+        .chop  (chop),
         .icopy (icopy),
         .vramp (vramp),
         .osc   (osc)
@@ -30,14 +35,11 @@ module porci_model_tb;
     // -------------------------------------------------------------------------
     // Frequency over whole periods once settled
     // -------------------------------------------------------------------------
-    real current_ua;
     real t_first;
     real t_last;
 
     initial begin
-        if (!$value$plusargs("iddq_ua=%f", current_ua))
-            $fatal(1, "porci_model_tb: plusarg +iddq_ua is missing");
-        iddq = 1e-6 * current_ua;
+        iddq = 1e-6 * real_plusarg("porci_model_tb", "iddq_ua");
         test = 1'b1;
 
         #(SETTLE_NS);

@@ -8,6 +8,8 @@
 
 module porci_transfer_tb;
 
+    import porci_plusargs::*;
+
     // -------------------------------------------------------------------------
     // Run settings
     // -------------------------------------------------------------------------
@@ -22,20 +24,14 @@ module porci_transfer_tb;
     real step_ua;
     real half_ns;
 
-    function automatic real real_plusarg(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "porci_transfer_tb: plusarg +%s is missing", name);
-        return value;
-    endfunction
-
     initial begin
-        if (!$value$plusargs("window=%d", window) || (window != 1024 && window != 64))
+        window    = int_plusarg("porci_transfer_tb", "window");
+        clock_mhz = real_plusarg("porci_transfer_tb", "clock_mhz");
+        from_ua   = real_plusarg("porci_transfer_tb", "from_ua");
+        to_ua     = real_plusarg("porci_transfer_tb", "to_ua");
+        step_ua   = real_plusarg("porci_transfer_tb", "step_ua");
+        if (window != 1024 && window != 64)
             $fatal(1, "porci_transfer_tb: +window must be 1024 or 64");
-        clock_mhz = real_plusarg("clock_mhz");
-        from_ua   = real_plusarg("from_ua");
-        to_ua     = real_plusarg("to_ua");
-        step_ua   = real_plusarg("step_ua");
         if (clock_mhz <= 0.0 || step_ua <= 0.0 || to_ua < from_ua)
             $fatal(1, "porci_transfer_tb: clock, step or sweep out of order");
         half_ns = 500.0 / clock_mhz;
@@ -46,6 +42,7 @@ module porci_transfer_tb;
     // -------------------------------------------------------------------------
     real        iddq;
     logic       test;
+    logic       chop;
     real        icopy;
     real        vramp;
     logic       osc;
@@ -59,6 +56,7 @@ module porci_transfer_tb;
     porci_model model (
         .iddq  (iddq),
         .test  (test),
+        .chop  (chop),
         .icopy (icopy),
         .vramp (vramp),
         .osc   (osc)
@@ -69,11 +67,13 @@ module porci_transfer_tb;
         .rst_n     (rst_n),
         .start     (start),
         .short_win (window == 64),
+        .chop_en   (1'b1),
         .osc       (osc),
         .limit     (10'd1023),
         .code      (code),
         .flag      (flag),
-        .done      (done)
+        .done      (done),
+        .chop      (chop)
     );
 
     initial begin
@@ -86,7 +86,8 @@ module porci_transfer_tb;
     // Sweep
     // -------------------------------------------------------------------------
     // Start is held for four clk cycles, past the two-flop synchroniser, and
-    // the copy settles for 20 us at each current before its conversion.
+    // the copy settles for 20 us at each current before its conversion. Every
+    // conversion is chopped, with CHOP driven by porci_conv.
     int points;
 
     initial begin

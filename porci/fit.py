@@ -14,6 +14,7 @@ __all__ = [
     "ModelFit",
     "oscillator_transfer",
     "copy_line",
+    "chopped_copy_lines",
     "copy_time_constant",
     "periods",
     "level_at_edges",
@@ -124,6 +125,22 @@ def copy_line(iddq, icopy, leakage):
     return float(gain), float(offset)
 
 
+def chopped_copy_lines(lines):
+    """Gain, fixed offset and chopped offset from the copy lines of both CHOP states.
+
+    lines holds (gain, offset) of state 0 and of state 1. The model takes the
+    mean gain, the mean offset as the fixed part, and half the difference of
+    the offsets as the part that adds in state 0 and subtracts in state 1.
+    """
+    if len(lines) != 2:
+        raise ValueError("two CHOP states need two copy lines, got %d" % len(lines))
+    (gain_0, offset_0), (gain_1, offset_1) = lines
+    values = [gain_0, offset_0, gain_1, offset_1]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a copy line is not finite")
+    return 0.5 * (gain_0 + gain_1), 0.5 * (offset_0 + offset_1), 0.5 * (offset_0 - offset_1)
+
+
 def copy_time_constant(t, icopy, iddq, t_step):
     """Time constant of a first-order response with the copy's lag behind the load.
 
@@ -160,14 +177,15 @@ def copy_time_constant(t, icopy, iddq, t_step):
 # ------------------------------------------------------------------------------
 # Printed name, attribute and scale to the printed unit
 FIGURES = [
-    ("q_pc",       "charge",    1e12),
-    ("td_ns",      "dead_time", 1e9),
-    ("vth_v",      "threshold", 1.0),
-    ("residue_mv", "residue",   1e3),
-    ("gain",       "gain",      1.0),
-    ("offset_na",  "offset",    1e9),
-    ("leak_na",    "leakage",   1e9),
-    ("tau_ns",     "tau",       1e9),
+    ("q_pc",           "charge",      1e12),
+    ("td_ns",          "dead_time",   1e9),
+    ("vth_v",          "threshold",   1.0),
+    ("residue_mv",     "residue",     1e3),
+    ("gain",           "gain",        1.0),
+    ("offset_na",      "offset",      1e9),
+    ("offset_chop_na", "offset_chop", 1e9),
+    ("leak_na",        "leakage",     1e9),
+    ("tau_ns",         "tau",         1e9),
 ]
 
 
@@ -175,14 +193,15 @@ FIGURES = [
 class ModelFit:
     """Parameters of model/porci_model.sv in SI units."""
 
-    charge:    float
-    dead_time: float
-    threshold: float
-    residue:   float
-    gain:      float
-    offset:    float
-    leakage:   float
-    tau:       float
+    charge:      float
+    dead_time:   float
+    threshold:   float
+    residue:     float
+    gain:        float
+    offset:      float
+    offset_chop: float
+    leakage:     float
+    tau:         float
 
     def __post_init__(self):
         for _, attribute, _ in FIGURES:
@@ -193,16 +212,28 @@ class ModelFit:
         if self.threshold <= self.residue:
             raise ValueError("the threshold must lie above the residue")
 
-    def copy(self, iddq):
-        """Settled copied current, which the PMOS cascode keeps from going negative."""
-        return max(self.gain * (iddq - self.leakage) + self.offset, 0.0)
+    def copy(self, iddq, state=0):
+        """Settled copied current in CHOP state 0 or 1.
 
-    def frequency(self, iddq):
-        current = self.copy(iddq)
+        The chopped offset adds in state 0 and subtracts in state 1, and the
+        PMOS cascode keeps the copy from going negative.
+        """
+        if state not in (0, 1):
+            raise ValueError("CHOP state %r is neither 0 nor 1" % (state,))
+        chopped = self.offset_chop if state == 0 else -self.offset_chop
+        return max(self.gain * (iddq - self.leakage) + self.offset + chopped, 0.0)
+
+    def frequency(self, iddq, state=0):
+        current = self.copy(iddq, state)
         return current / (self.charge + current * self.dead_time)
 
-    def code(self, window_s, iddq):
-        """Periods in a window of window_s seconds, before the code saturates."""
+    def code(self, window_s, iddq, chopped=False):
+        """Periods in a window of window_s seconds, before the code saturates.
+
+        A chopped window spends half its time in each CHOP state.
+        """
+        if chopped:
+            return 0.5 * window_s * (self.frequency(iddq, 0) + self.frequency(iddq, 1))
         return window_s * self.frequency(iddq)
 
     def figures(self):

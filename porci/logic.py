@@ -5,7 +5,8 @@
 import re
 
 BENCH_COUNTS = ("cases", "failures")
-RESET_COUNTS = ("edges_checked", "conversions_short", "conversions_long", "unknown_outputs")
+RESET_COUNTS = ("edges_checked", "conversions_short", "conversions_long", "conversions_chopped",
+                "unknown_outputs")
 
 
 class LogicError(RuntimeError):
@@ -56,11 +57,18 @@ def bench_counts(text, returncode=0):
 
 
 def reset_counts(text, returncode=0):
-    """Unknown output bits of porci_conv_reset_tb, which must reach a conversion on each window."""
+    """Unknown output bits of porci_conv_reset_tb, which must reach a conversion on each window and in each mode."""
     found = counts(text, RESET_COUNTS, returncode)
     if found["edges_checked"] == 0:
         raise LogicError("no clk edge was checked")
     for window in ("short", "long"):
         if found["conversions_" + window] == 0:
             raise LogicError("no conversion on the %s window finished after reset" % window)
+    total = found["conversions_short"] + found["conversions_long"]
+    if found["conversions_chopped"] > total:
+        raise LogicError("%d chopped conversions of %d" % (found["conversions_chopped"], total))
+    for mode, count in (("chopped", found["conversions_chopped"]),
+                        ("plain", total - found["conversions_chopped"])):
+        if count == 0:
+            raise LogicError("no %s conversion finished after reset" % mode)
     return found

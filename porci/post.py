@@ -264,7 +264,7 @@ def convert(fit):
     window = WINDOW_CYCLES * period
     iload = float(environment("SIGNOFF_ILOAD"))
     corner = environment("SIGNOFF_CORNER")
-    expected = fit.code(window, iddq)
+    expected = fit.code(window, iddq, chopped=True)
     reasons += judge(code, flag, edges, expected, expected_flag(window, iload))
     for reason in reasons:
         print("convert: %s" % reason)

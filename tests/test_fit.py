@@ -7,6 +7,7 @@ import pytest
 
 from porci.fit import (
     ModelFit,
+    chopped_copy_lines,
     copy_line,
     copy_time_constant,
     level_at_edges,
@@ -23,7 +24,7 @@ CURRENTS  = np.array([10e-6, 40e-6])
 
 def fit(**changes):
     values = dict(charge=CHARGE, dead_time=DEAD_TIME, threshold=0.6, residue=-4e-3,
-                  gain=0.999, offset=5e-9, leakage=20e-9, tau=300e-9)
+                  gain=0.999, offset=5e-9, offset_chop=40e-9, leakage=20e-9, tau=300e-9)
     values.update(changes)
     return ModelFit(**values)
 
@@ -201,16 +202,51 @@ def test_copy_stepping_against_the_load_fails():
 # Model parameters
 # ------------------------------------------------------------------------------
 def test_model_frequency_and_code():
-    model = fit(gain=1.0, offset=0.0, leakage=0.0)
+    model = fit(gain=1.0, offset=0.0, offset_chop=0.0, leakage=0.0)
     assert model.frequency(40e-6) == pytest.approx(40e-6 / (CHARGE + 40e-6 * DEAD_TIME))
     assert model.code(8e-6, 20e-6) == pytest.approx(8e-6 * 20e-6 / (CHARGE + 20e-6 * DEAD_TIME))
 
 
 def test_model_copy_follows_gain_offset_and_leakage():
     model = fit()
-    assert model.copy(20e-6) == pytest.approx(0.999 * (20e-6 - 20e-9) + 5e-9)
-    assert model.copy(0.0) == 0.0
-    assert model.frequency(0.0) == 0.0
+    assert model.copy(20e-6) == pytest.approx(0.999 * (20e-6 - 20e-9) + 5e-9 + 40e-9)
+    assert model.copy(0.0, 1) == 0.0
+    assert model.frequency(0.0, 1) == 0.0
+
+
+def test_chopped_offset_adds_in_state_0_and_subtracts_in_state_1():
+    model = fit()
+    assert model.copy(20e-6, 0) - model.copy(20e-6, 1) == pytest.approx(80e-9)
+    assert model.copy(20e-6) == model.copy(20e-6, 0)
+    with pytest.raises(ValueError):
+        model.copy(20e-6, 2)
+
+
+def test_chopped_code_is_the_mean_of_both_states():
+    model = fit(offset_chop=2e-6)
+    plain = model.code(8e-6, 20e-6)
+    chopped = model.code(8e-6, 20e-6, chopped=True)
+    both = 4e-6 * (model.frequency(20e-6, 0) + model.frequency(20e-6, 1))
+    assert chopped == pytest.approx(both, rel=1e-12)
+    assert plain > chopped
+    assert chopped == pytest.approx(fit(offset_chop=0.0).code(8e-6, 20e-6), rel=1e-3)
+
+
+def test_chopped_lines_split_the_offset():
+    gain, offset, chopped = chopped_copy_lines([(1.002, 310e-9), (0.998, -290e-9)])
+    assert gain == pytest.approx(1.0)
+    assert offset == pytest.approx(10e-9)
+    assert chopped == pytest.approx(300e-9)
+
+
+@pytest.mark.parametrize("lines", [
+    [(1.0, 0.0)],
+    [(1.0, 0.0), (1.0, 0.0), (1.0, 0.0)],
+    [(1.0, 0.0), (float("nan"), 0.0)],
+])
+def test_chopped_lines_need_two_finite_lines(lines):
+    with pytest.raises(ValueError):
+        chopped_copy_lines(lines)
 
 
 def test_figures_round_trip_through_printed_lines():
@@ -232,9 +268,10 @@ def test_impossible_parameters_fail(changes):
         fit(**changes)
 
 
-def test_missing_figure_fails():
+@pytest.mark.parametrize("name", ["leak_na", "offset_chop_na"])
+def test_missing_figure_fails(name):
     figures = fit().figures()
-    del figures["leak_na"]
+    del figures[name]
     with pytest.raises(ValueError):
         ModelFit.from_figures(figures)
 

@@ -51,14 +51,15 @@ def test_known_reset_output_gives_its_counts():
         "edges_checked": 29490,
         "conversions_short": 10,
         "conversions_long": 4,
+        "conversions_chopped": 6,
         "unknown_outputs": 71,
     }
 
 
 def test_short_and_long_conversions_are_not_swapped():
-    text = RESET.replace("conversions_short = 10", "conversions_short = 1")
+    text = RESET.replace("conversions_short = 10", "conversions_short = 3")
     found = reset_counts(text)
-    assert (found["conversions_short"], found["conversions_long"]) == (1, 4)
+    assert (found["conversions_short"], found["conversions_long"]) == (3, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -144,6 +145,18 @@ def test_reset_run_without_a_conversion_on_a_window_fails(window, line):
     text = RESET.replace(line, "conversions_%s = 0" % window)
     with pytest.raises(LogicError, match=window):
         reset_counts(text)
+
+
+@pytest.mark.parametrize("chopped, mode", [("0", "chopped"), ("14", "plain")])
+def test_reset_run_without_a_conversion_in_a_mode_fails(chopped, mode):
+    text = RESET.replace("conversions_chopped = 6", "conversions_chopped = " + chopped)
+    with pytest.raises(LogicError, match=mode):
+        reset_counts(text)
+
+
+def test_more_chopped_conversions_than_conversions_fail():
+    with pytest.raises(LogicError, match="15 chopped"):
+        reset_counts(RESET.replace("conversions_chopped = 6", "conversions_chopped = 15"))
 
 
 def test_reset_run_with_no_edge_checked_fails():

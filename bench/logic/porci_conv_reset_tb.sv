@@ -25,6 +25,7 @@ module porci_conv_reset_tb;
     logic       rst_n     = 1'bx;
     logic       start     = 1'bx;
     logic       short_win = 1'bx;
+    logic       chop_en   = 1'bx;
     logic       osc_pin   = 1'bx;
     logic [9:0] limit     = 'x;
     logic       test      = 1'b1;
@@ -35,10 +36,12 @@ module porci_conv_reset_tb;
     logic [9:0] code;
     logic       flag;
     logic       done;
+    logic       chop;
 
     porci_model model (
         .iddq  (iddq),
         .test  (test),
+        .chop  (chop),
         .icopy (icopy),
         .vramp (vramp),
         .osc   (osc)
@@ -49,11 +52,13 @@ module porci_conv_reset_tb;
         .rst_n     (rst_n),
         .start     (start),
         .short_win (short_win),
+        .chop_en   (chop_en),
         .osc       (osc_pin),
         .limit     (limit),
         .code      (code),
         .flag      (flag),
-        .done      (done)
+        .done      (done),
+        .chop      (chop)
     );
 
     // -------------------------------------------------------------------------
@@ -88,8 +93,9 @@ module porci_conv_reset_tb;
     logic checking          = 1'b0;
     int   unknown_outputs   = 0;
     int   edges_checked     = 0;
-    int   conversions_short = 0;
-    int   conversions_long  = 0;
+    int   conversions_short   = 0;
+    int   conversions_long    = 0;
+    int   conversions_chopped = 0;
 
     always @(clk) begin
         if (checking) begin
@@ -101,12 +107,15 @@ module porci_conv_reset_tb;
                 unknown_outputs = unknown_outputs + 1;
             if (done !== 1'b0 && done !== 1'b1)
                 unknown_outputs = unknown_outputs + 1;
+            if (chop !== 1'b0 && chop !== 1'b1)
+                unknown_outputs = unknown_outputs + 1;
         end
     end
 
     always @(posedge done) begin
         if (dut.window_short) conversions_short = conversions_short + 1;
         else                  conversions_long  = conversions_long  + 1;
+        if (dut.window_chop)  conversions_chopped = conversions_chopped + 1;
     end
 
     initial begin
@@ -125,6 +134,7 @@ module porci_conv_reset_tb;
         if (!valid) begin
             start     = unknown_or_random();
             short_win = unknown_or_random();
+            chop_en   = unknown_or_random();
             osc_pin   = unknown_or_random();
             foreach (limit[i])
                 limit[i] = unknown_or_random();
@@ -134,13 +144,14 @@ module porci_conv_reset_tb;
     // OSC from the model once the inputs are valid
     always @(osc) if (valid) osc_pin = osc;
 
-    // Valid inputs: start toggled at random, window and limit at random
+    // Valid inputs: start toggled at random, window, mode and limit at random
     always begin
         #(period_ns * (1 + draw(START_SPAN)) + period_ns / 4.0);
         if (valid) begin
             start = ~start;
             if (!start) begin
                 short_win = draw(2);
+                chop_en   = draw(2);
                 limit     = draw(1024);
             end
         end
@@ -168,6 +179,7 @@ module porci_conv_reset_tb;
             // release at a random phase of clk, with valid inputs
             start     = draw(2);
             short_win = draw(2);
+            chop_en   = draw(2);
             limit     = draw(1024);
             osc_pin   = osc;
             valid     = 1'b1;
@@ -178,6 +190,7 @@ module porci_conv_reset_tb;
         $display("edges_checked = %0d", edges_checked);
         $display("conversions_short = %0d", conversions_short);
         $display("conversions_long = %0d", conversions_long);
+        $display("conversions_chopped = %0d", conversions_chopped);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

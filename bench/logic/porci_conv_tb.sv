@@ -6,6 +6,8 @@
 
 module porci_conv_tb;
 
+    import porci_plusargs::*;
+
     // -------------------------------------------------------------------------
     // Bench constants
     // -------------------------------------------------------------------------
@@ -19,24 +21,12 @@ module porci_conv_tb;
     localparam real WATCHDOG_NS  = 20e6;
 
     // -------------------------------------------------------------------------
-    // Model parameters
+    // Run settings
     // -------------------------------------------------------------------------
-    // The bench reads the plusargs that the model reads, so the transfer that
-    // it checks against is typed only where the plusargs are made.
-    real   charge;
-    real   dead_time;
-    real   tau;
-    real   gain;
-    real   offset;
-    real   leakage;
+    // +suite names the cases and +chop_en the mode they convert in. The
+    // transfer checked against is read from the model's own parameters.
     string suite;
-
-    function automatic real plusarg(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "porci_conv_tb: plusarg +%s is missing", name);
-        return value;
-    endfunction
+    logic  chop_mode;
 
     // -------------------------------------------------------------------------
     // Model and converter
@@ -45,6 +35,7 @@ module porci_conv_tb;
     logic       rst_n     = 1'b1;
     logic       start     = 1'b0;
     logic       short_win = 1'b1;
+    logic       chop_en   = 1'b0;
     logic [9:0] limit     = '0;
     logic       test      = 1'b1;
     real        iddq      = 0.0;
@@ -54,10 +45,12 @@ module porci_conv_tb;
     logic [9:0] code;
     logic       flag;
     logic       done;
+    logic       chop;
 
     porci_model model (
         .iddq  (iddq),
         .test  (test),
+        .chop  (chop),
         .icopy (icopy),
         .vramp (vramp),
         .osc   (osc)
@@ -68,11 +61,13 @@ module porci_conv_tb;
         .rst_n     (rst_n),
         .start     (start),
         .short_win (short_win),
+        .chop_en   (chop_en),
         .osc       (osc),
         .limit     (limit),
         .code      (code),
         .flag      (flag),
-        .done      (done)
+        .done      (done),
+        .chop      (chop)
     );
 
     // -------------------------------------------------------------------------
@@ -83,23 +78,32 @@ module porci_conv_tb;
     always #(period_ns / 2.0) clk = ~clk;
 
     // -------------------------------------------------------------------------
-    // OSC edges at each clk edge
+    // OSC edges and CHOP at each clk edge
     // -------------------------------------------------------------------------
     // The OSC count is updated as a nonblocking assignment, so an OSC edge at
     // the very time of a clk edge is recorded after it, as the converter's
-    // first synchroniser flop samples it.
-    int  osc_count = 0;
-    int  clk_count = 0;
-    int  done_edge = -1;
-    int  osc_at  [HISTORY];
-    real time_at [HISTORY];
+    // first synchroniser flop samples it. CHOP is recorded as it stood before
+    // the edge, and every change of it is counted, so a pulse shorter than a
+    // cycle shows as well.
+    int   osc_count   = 0;
+    int   clk_count   = 0;
+    int   done_edge   = -1;
+    int   chop_toggle = 0;
+    int   osc_at    [HISTORY];
+    real  time_at   [HISTORY];
+    logic chop_at   [HISTORY];
+    int   toggle_at [HISTORY];
 
     always @(posedge osc) osc_count <= osc_count + 1;
 
+    always @(chop) chop_toggle = chop_toggle + 1;
+
     always @(posedge clk) begin
-        clk_count                    = clk_count + 1;
-        osc_at[clk_count % HISTORY]  = osc_count;
-        time_at[clk_count % HISTORY] = $realtime;
+        clk_count                      = clk_count + 1;
+        osc_at[clk_count % HISTORY]    = osc_count;
+        time_at[clk_count % HISTORY]   = $realtime;
+        chop_at[clk_count % HISTORY]   = chop;
+        toggle_at[clk_count % HISTORY] = chop_toggle;
     end
 
     always @(posedge done) done_edge = clk_count;
@@ -164,12 +168,13 @@ module porci_conv_tb;
         step();
         iddq = current;
         test = mode;
-        wait_cycles(int'($ceil(SETTLE_TAUS * tau * 1e9 / period_ns)) + 2);
+        wait_cycles(int'($ceil(SETTLE_TAUS * model.tau * 1e9 / period_ns)) + 2);
     endtask
 
     task automatic set_inputs(input int window, input int limit_value);
         step();
         short_win = (window == WINDOW_SHORT);
+        chop_en   = chop_mode;
         limit     = limit_value;
     endtask
 
@@ -177,20 +182,62 @@ module porci_conv_tb;
     // Conversion checks
     // -------------------------------------------------------------------------
     int   first_edge;
+    logic chopped;
     int   code_read;
     logic flag_read;
 
-    function automatic real settled_copy();
+    // Settled copy in CHOP state 0 or 1, from the model's own parameters
+    function automatic real settled_copy(input logic state);
         real value;
-        value = test ? gain * (iddq - leakage) + offset : 0.0;
-        return (value > 0.0) ? value : 0.0;
+        value = model.gain * (iddq - model.leakage) + model.offset
+              + (state ? -model.offset_chop : model.offset_chop);
+        return (test && value > 0.0) ? value : 0.0;
     endfunction
 
-    // Start sampled high first at the next clk edge, which opens the window
+    function automatic real frequency(input logic state);
+        real current;
+        current = settled_copy(state);
+        return current / (model.charge + current * model.dead_time);
+    endfunction
+
+    // Start sampled high first at the next clk edge, which opens the window.
+    // chop_en is taken with it.
     task automatic raise_start();
         step();
         start      = 1'b1;
         first_edge = clk_count + 1;
+        chopped    = chop_en;
+    endtask
+
+    // chop must rise at the clk edge a quarter of the window after it opened
+    // and fall at the edge three quarters after it, with no other change from
+    // the opening to done, and stay low with chop_en low. Cycle n of the
+    // window follows its edge n, and chop_at holds the level before an edge.
+    task automatic check_chop(input int window);
+        int rise;
+        int fall;
+        int toggles;
+        int wanted;
+
+        rise    = first_edge + window / 4;
+        fall    = first_edge + 3 * window / 4;
+        wanted  = chopped ? 2 : 0;
+        toggles = chop_toggle - toggle_at[first_edge % HISTORY];
+        if (toggles != wanted)
+            miss($sformatf("chop changed %0d times from the opening to done, %0d expected",
+                           toggles, wanted));
+        for (int edge_at = first_edge; edge_at <= done_edge; edge_at++) begin
+            if (chop_at[edge_at % HISTORY] !== (chopped && edge_at > rise && edge_at <= fall)) begin
+                if (chopped)
+                    miss($sformatf("chop %b in cycle %0d of the window, high in cycles %0d to %0d expected",
+                                   chop_at[edge_at % HISTORY], edge_at - first_edge - 1,
+                                   window / 4, 3 * window / 4 - 1));
+                else
+                    miss($sformatf("chop %b in cycle %0d of the window with chop_en low",
+                                   chop_at[edge_at % HISTORY], edge_at - first_edge - 1));
+                return;
+            end
+        end
     endtask
 
     // Start is taken two edges after the window opens, and done, code and
@@ -210,8 +257,9 @@ module porci_conv_tb;
         if (clk_count <= first_edge + SYNC_CYCLES) begin
             while (clk_count < first_edge + SYNC_CYCLES)
                 step();
-            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0)
-                miss($sformatf("code %0d, flag %b, done %b when the start was taken", code, flag, done));
+            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
+                miss($sformatf("code %0d, flag %b, done %b, chop %b when the start was taken",
+                               code, flag, done, chop));
         end
 
         // done
@@ -236,13 +284,16 @@ module porci_conv_tb;
         code_read = code;
         flag_read = flag;
 
-        // OSC edges and the transfer over the intended window
+        check_chop(window);
+
+        // OSC edges and the transfer over the intended window, half of it in
+        // each CHOP state when chopped
         first    = first_edge % HISTORY;
         last     = (first_edge + window) % HISTORY;
         edges    = osc_at[last] - osc_at[first];
         span_s   = 1e-9 * (time_at[last] - time_at[first]);
-        current  = settled_copy();
-        expected = span_s * current / (charge + current * dead_time);
+        current  = chopped ? 0.5 * (settled_copy(0) + settled_copy(1)) : settled_copy(0);
+        expected = chopped ? 0.5 * span_s * (frequency(0) + frequency(1)) : span_s * frequency(0);
 
         if (distance(code_read, saturated(edges)) > 1.0)
             miss($sformatf("code %0d against %0d OSC edges in the window", code_read, edges));
@@ -252,17 +303,18 @@ module porci_conv_tb;
             miss($sformatf("code %0d with %0d OSC edges, %0d expected", code_read, edges, CODE_MAX));
         if (flag_read !== (code_read > limit))
             miss($sformatf("flag %b with code %0d and limit %0d", flag_read, code_read, limit));
-        $display("conversion %s: window %0d, clk %.3f MHz, code %0d, edges %0d, transfer %.2f, limit %0d, flag %b",
-                 case_name, window, 1e-6 * window / span_s, code_read, edges, expected, limit, flag_read);
+        $display("conversion %s: window %0d, clk %.3f MHz, chop_en %b, copy %.3f uA, code %0d, edges %0d, transfer %.2f, limit %0d, flag %b",
+                 case_name, window, 1e-6 * window / span_s, chopped, 1e6 * current, code_read, edges,
+                 expected, limit, flag_read);
     endtask
 
-    // done, code and flag must hold until the next start is taken
+    // done, code and flag must hold, and chop stay low, until the next start is taken
     task automatic hold(input int count);
         for (int i = 0; i < count; i++) begin
             step();
-            if (done !== 1'b1 || code !== code_read || flag !== flag_read) begin
-                miss($sformatf("code %0d, flag %b, done %b %0d cycles after done, no start taken",
-                               code, flag, done, clk_count - done_edge));
+            if (done !== 1'b1 || code !== code_read || flag !== flag_read || chop !== 1'b0) begin
+                miss($sformatf("code %0d, flag %b, done %b, chop %b %0d cycles after done, no start taken",
+                               code, flag, done, chop, clk_count - done_edge));
                 return;
             end
         end
@@ -283,12 +335,13 @@ module porci_conv_tb;
         step();
         rst_n = 1'b0;
         #1;
-        if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0)
-            miss($sformatf("code %0d, flag %b, done %b 1 ns after rst_n fell", code, flag, done));
+        if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
+            miss($sformatf("code %0d, flag %b, done %b, chop %b 1 ns after rst_n fell",
+                           code, flag, done, chop));
         for (int i = 0; i < count; i++) begin
             step();
-            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0)
-                miss($sformatf("code %0d, flag %b, done %b during reset", code, flag, done));
+            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
+                miss($sformatf("code %0d, flag %b, done %b, chop %b during reset", code, flag, done, chop));
         end
         rst_n = 1'b1;
     endtask
@@ -297,9 +350,9 @@ module porci_conv_tb;
     task automatic idle(input int count);
         for (int i = 0; i < count; i++) begin
             step();
-            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0) begin
-                miss($sformatf("code %0d, flag %b, done %b %0d cycles after reset, no start given",
-                               code, flag, done, i + 1));
+            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0) begin
+                miss($sformatf("code %0d, flag %b, done %b, chop %b %0d cycles after reset, no start given",
+                               code, flag, done, chop, i + 1));
                 return;
             end
         end
@@ -325,6 +378,7 @@ module porci_conv_tb;
         step();
         start      = 1'b1;
         first_edge = clk_count + 1;
+        chopped    = chop_en;
         wait_cycles(2);
         start = 1'b0;
         check_conversion(WINDOW_SHORT);
@@ -350,6 +404,22 @@ module porci_conv_tb;
         end_case();
     endtask
 
+    // chop_en is taken with the start, so a change inside the window moves
+    // nothing until the next start
+    task automatic chop_en_case(input string name, input real current, input int window);
+        begin_case(name);
+        set_load(current, 1'b1);
+        set_inputs(window, 400);
+        raise_start();
+        wait_cycles(2);
+        start = 1'b0;
+        wait_cycles(SYNC_CYCLES + 2);
+        chop_en = ~chop_en;
+        check_conversion(window);
+        chop_en = chop_mode;
+        end_case();
+    endtask
+
     task automatic nominal_cases();
         int opened;
 
@@ -360,6 +430,9 @@ module porci_conv_tb;
         window_case("long_window_5ua",   5e-6,  WINDOW_LONG,  400);
         window_case("long_window_20ua",  20e-6, WINDOW_LONG,  400);
         window_case("long_window_50ua",  50e-6, WINDOW_LONG,  400);
+
+        chop_en_case("chop_en_taken_at_start_short", 20e-6, WINDOW_SHORT);
+        chop_en_case("chop_en_taken_at_start_long",  20e-6, WINDOW_LONG);
 
         // a start pulse inside the window and a start raised and held there
         begin_case("start_during_conversion");
@@ -486,17 +559,29 @@ module porci_conv_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Cases with a chopped copy offset
+    // -------------------------------------------------------------------------
+    // The model's chopped offset makes the two CHOP states copy differently,
+    // so each code shows which states the window held and for how long.
+    task automatic offset_cases();
+        window_case("offset_short_window_5ua",  5e-6,  WINDOW_SHORT, 30);
+        window_case("offset_short_window_50ua", 50e-6, WINDOW_SHORT, 30);
+        window_case("offset_long_window_5ua",   5e-6,  WINDOW_LONG,  400);
+        window_case("offset_long_window_20ua",  20e-6, WINDOW_LONG,  400);
+        window_case("offset_long_window_50ua",  50e-6, WINDOW_LONG,  400);
+        chop_en_case("offset_chop_en_taken_at_start", 20e-6, WINDOW_LONG);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Run
     // -------------------------------------------------------------------------
     initial begin
-        charge    = 1e-12 * plusarg("q_pc");
-        dead_time = 1e-9  * plusarg("td_ns");
-        tau       = 1e-9  * plusarg("tau_ns");
-        gain      =         plusarg("gain");
-        offset    = 1e-9  * plusarg("offset_na");
-        leakage   = 1e-9  * plusarg("leak_na");
-        if (!$value$plusargs("suite=%s", suite))
-            $fatal(1, "porci_conv_tb: plusarg +suite is missing");
+        suite = text_plusarg("porci_conv_tb", "suite");
+        case (int_plusarg("porci_conv_tb", "chop_en"))
+            0:       chop_mode = 1'b0;
+            1:       chop_mode = 1'b1;
+            default: $fatal(1, "porci_conv_tb: +chop_en must be 0 or 1");
+        endcase
 
         // The async resets act on an edge of rst_n, so it falls after time 0
         #1;
@@ -509,6 +594,8 @@ module porci_conv_tb;
             nominal_cases();
         else if (suite == "fast")
             fast_cases();
+        else if (suite == "offset")
+            offset_cases();
         else
             $fatal(1, "porci_conv_tb: no suite %s", suite);
 
