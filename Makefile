@@ -6,7 +6,7 @@ PYTHON     ?= build/venv/bin/python
 IVERILOG   ?= iverilog
 COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
-RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv
+RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv rtl/porci_clock_gate.sv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)

@@ -19,7 +19,8 @@ from porci.nominal import (  # noqa: E402
     NOMINAL_DEAD_TIME,
 )
 
-SOURCES = ["model/porci_plusargs.sv", "rtl/porci_conv.sv", "model/porci_model.sv"]
+SOURCES = ["model/porci_plusargs.sv", "rtl/porci_conv.sv", "rtl/porci_clock_gate.sv",
+           "model/porci_model.sv"]
 BENCH   = os.path.join("bench", "logic")
 
 # ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ from porci.transfer import MISS_LSB, code_error, read_conversions, worst_error  
 OUT     = os.path.join(ROOT, "build", "transfer")
 OUTPUT  = os.path.join(ROOT, "doc", "transfer.rst")
 SOURCES = ["model/porci_plusargs.sv", "model/porci_transfer_tb.sv", "model/porci_model.sv",
-           "rtl/porci_conv.sv"]
+           "rtl/porci_conv.sv", "rtl/porci_clock_gate.sv"]
 CORNERS = ["tt", "slow", "fast"]
 
 # ------------------------------------------------------------------------------

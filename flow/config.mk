@@ -9,7 +9,7 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 # ------------------------------------------------------------------------------
 export DESIGN_NAME        = porci_conv
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/porci_conv.sv
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/porci_conv.sv $(FLOW_DIR)/../rtl/porci_clock_gate.sv
 export SDC_FILE           = $(FLOW_DIR)/porci_conv.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA           = 1

@@ -50,9 +50,10 @@ set_false_path -hold -from [get_ports rst_n]
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-# start is synchronised (CDC-START), and limit and short_win are held steady
-# during a conversion (STATIC). They still get a budget against clk.
-set data_inputs [get_ports {start short_win limit[*]}]
+# start is synchronised (CDC-START), and limit, short_win and chop_en are
+# held steady during a conversion (STATIC). They still get a budget against
+# clk. chop has no logic after its flop (CDC-CHOP).
+set data_inputs [get_ports {start short_win chop_en limit[*]}]
 set outputs     [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs

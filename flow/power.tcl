@@ -20,15 +20,18 @@ set_propagated_clock [all_clocks]
 # ------------------------------------------------------------------------------
 # Switching activity
 # ------------------------------------------------------------------------------
-# The case is a long-window conversion in progress. The pins hold still
-# (rst_n high, limit and short_win static, start changes once a conversion)
-# and only the counters move. Each counter bit gets its mean toggle rate
-# and OpenSTA carries the rates through the logic between registers.
+# The case is a long chopped window in progress. The pins hold still
+# (rst_n high, limit, short_win and chop_en static, start changes once a
+# conversion) and only the counters move. Each counter bit gets its mean
+# toggle rate and OpenSTA carries the rates through the logic between
+# registers and through the clock gates.
 #   osc_gray, sync_gray_meta, sync_gray   Gray bit i toggles every 2^(i+1) OSC edges,
 #                                         the top bit every 2^7
-#   sample_last, code                     binary bit i toggles every 2^i OSC edges
-#   cycle                                 binary bit i toggles every 2^i clk edges
-# Every other register (busy, flags, synchroniser and reset flops) is held.
+#   sample_last, code                     binary bit i toggles every 2^i OSC edges, an
+#                                         upper bound at bit 0, which moves once a step
+#   cycle_odd, cycle_pairs                cycle bit i toggles every 2^i clk edges
+# busy is held high, which opens the step clock on every second cycle. Every
+# other register (window and flags, synchroniser and reset flops) is held.
 set osc_rate [expr {1.0 / $osc_period}]
 set clk_rate [expr {1.0 / $clk_period}]
 set gray_bits 8
@@ -62,8 +65,20 @@ proc register_signal {register} {
 
 set counter_bits [expr {4 * $gray_bits + 2 * $code_bits}]
 set annotated 0
+set held 0
 foreach register [all_registers] {
     set signal [register_signal $register]
+    set output [get_pins -of_objects $register -filter "direction == output"]
+    if {$signal == "busy"} {
+        set_power_activity -pins $output -density 0.0 -duty 1.0
+        incr held
+        continue
+    }
+    if {$signal == "cycle_odd"} {
+        set_power_activity -pins $output -density $clk_rate -duty 0.5
+        incr annotated
+        continue
+    }
     if {![regexp {^(\w+)\[(\d+)\]$} $signal -> name bit]} {
         continue
     }
@@ -75,21 +90,20 @@ foreach register [all_registers] {
         sample_last - code {
             set rate [expr {$osc_rate / pow(2, $bit)}]
         }
-        cycle {
-            set rate [expr {$clk_rate / pow(2, $bit)}]
+        cycle_pairs {
+            set rate [expr {$clk_rate / pow(2, $bit + 1)}]
         }
         default {
             continue
         }
     }
-    set output [get_pins -of_objects $register -filter "direction == output"]
     set_power_activity -pins $output -density $rate -duty 0.5
     incr annotated
 }
 
 # A renamed register would silently lose its activity
-if {$annotated != $counter_bits} {
-    error "activity on $annotated counter bits, expected $counter_bits"
+if {$annotated != $counter_bits || $held != 1} {
+    error "activity on $annotated counter bits and $held busy flop, expected $counter_bits and 1"
 }
 puts "counter bits annotated = $annotated"
 
