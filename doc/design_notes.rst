@@ -455,6 +455,14 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    state and settles mid-rail at DC whatever nodeset is given, so the bench
    checks only that the pair is balanced (noise bench runs, tt).
 
+2.19 CHOP left open in the convert bench's trim run
+   Once the logic drove CHOP in the convert bench, the trim deck, which has
+   no logic, left CHOP open. The trim deck holds CHOP low through 100 ohm.
+
+2.20 Logic bench read before its package
+   Icarus read the bench before the plusarg package that it imports and
+   stopped. The sources are now given first and the bench last.
+
 3. Layout
 =========
 
@@ -505,7 +513,7 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    part 59.2 uW). Three quarters of it was flop clock energy. The copy MC
    limits a shorted load near 250 uA, which gives about 27 OSC edges a cycle
    of a 1 MHz clock, so an 8-bit Gray count holds the per-cycle difference
-   with a margin of nine. With 8 bits the block has 61 flops and estimates
+   with a margin of nine (note 4.7 halves it). With 8 bits the block has 61 flops and estimates
    41.0 uW, and a clock tree of buf_1 instead of buf_2 brings it to 39.8 uW
    (flow bench runs). A first trial of 8 bits lost code[9], because the sum
    was sized from the count's width. The sum now has its own width of 11
@@ -515,10 +523,35 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    OpenSTA adds an input pin's internal power group that has no condition to
    the groups with conditions, so a flop's clock energy reads about 55 fJ a
    cycle instead of about 31 fJ. The flow's figure is OpenSTA's stock
-   reading. The flow bench also prints power_default_once_uw from a copy of
-   the typical Liberty in which each default group holds only in the states
-   that no other group names (28.3 uW for the 8-bit block before the buf_1
-   tree, flow bench run). No goal is judged on that figure.
+   reading. A run-time copy of the typical Liberty in which each default
+   group held only in the states that no other group names read 28.3 uW for
+   the 8-bit block before the buf_1 tree (flow bench run). No row or goal
+   read that figure, so the copy was removed.
+
+4.6 CHOP toggles decoded from busy landed two cycles late
+   The counted window opens at the Gray synchronisers' first sample, two clk
+   edges before busy rises, so toggles decoded from the cycle count after
+   busy fell two cycles late against the counted edges. They are decoded at
+   a quarter of the window less three cycles and at three quarters less
+   three, and the convert run shows CHOP rising 16.00 and falling 48.00
+   cycles into a 64-cycle window (convert bench run, tt).
+
+4.7 Logic power over the target after the chop flop
+   The chop flop and its decode brought the routed block from 39.7 to
+   40.7 uW, and the monitor to 99.9 uW (flow bench run). Two latch clock
+   gates on the kit's sg13g2_lgcp_1 now clock the code, the reference
+   sample and the upper nine cycle bits on every second cycle inside a
+   window, and the six control flops only at start, at the two toggles and
+   at the end. The code at done is unchanged. The per-step difference then
+   holds at most 54 OSC edges of a shorted load at 1 MHz against the 256 of
+   the count. The flow reads 37.0 uW. The platform keeps sg13g2_lgcp_1 out of
+   its own mapping, so the RTL instantiates it.
+
+4.8 OpenSTA over-reads a gated clock whose enable toggles
+   OpenSTA adds the enable's toggles to the gated clock's rate, which a
+   latch gate never passes, so the step clock reads at 1.5 times its true
+   rate. With the gate output annotated at its true rate the block reads
+   33.8 uW (flow run). The flow's figure stays the stock 37.0 uW.
 
 5. Bench load sweep
 ===================
