@@ -16,8 +16,10 @@
 .param trim_tmax = 20n
 
 * ------------------------------------------------------------------------------
-* Window
+* Window of 64 cycles at 10 MHz
 * ------------------------------------------------------------------------------
+* The copy's start-up tail at 5 uA falls with about 1 us at slow, and moves
+* the copy by 4 nA after 8 us, so the window opens at 12 us.
 .param tstart = 12u
 .param tcycle = 100n
 .param cycles = 64
@@ -29,26 +31,26 @@
 * Circuit
 * ------------------------------------------------------------------------------
 XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
-VMETER VCHARGE VRAMP 0
-RHOLD  VRAMP HOLD 1m
-VHOLD  HOLD 0 0.3
-VLOAD  VMON VLOAD 0
+VMETER VCHARGE VRAMP 0                     ; MK's drain current
+RHOLD  VRAMP HOLD 1m                       ; 20 nV at 20 uA, VRAMP stays held
+VHOLD  HOLD 0 0.3                          ; half the threshold
+VLOAD  VMON VLOAD 0                        ; IDDQ
 XLOAD  VLOAD 0 STEP  porci_load
-COSC   OSC 0 20f
+COSC   OSC 0 20f                           ; logic input on OSC
 
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
 VTESTS TESTS 0 PWL(0 0 1u {vdd})
-RTEST  TESTS TEST 100
-* A measure's span ends on the time point nearest its bound, so the window's
-* ends and the start of the DC span are corners of CHOP's PWL as well.
+RTEST  TESTS TEST 100                      ; logic output impedance
+* The averages below need time points at the ends of their spans, so the
+* window's ends and the start of the DC span are corners of CHOP's PWL too.
 VCHOPS CHOPS 0 PWL(0 0 {tstart - 1u} 0 {tstart} 0 {trise} 0 {trise + 1n} {vdd}
 +                  {tfall} {vdd} {tfall + 1n} 0 {tstop} 0)
-RCHOP  CHOPS CHOP 100
+RCHOP  CHOPS CHOP 100                      ; logic output impedance
 VTHS   VTHS 0 {vth}
-RVTH   VTHS VTH 10k
+RVTH   VTHS VTH 10k                       ; reference output impedance
 VSTEP  STEP 0 0
 
 .csparam wstart  = {tstart}
