@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer plots test pytest signoff clean
+.PHONY: cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer mismatch plots test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Icarus image for ngspice d_cosim (simulation="ivlng")
@@ -89,6 +89,14 @@ flow:
 # cores (JOBS sets them), and writes doc/transfer.rst.
 transfer: layout
 	$(PYTHON) bench/transfer.py
+
+# ------------------------------------------------------------------------------
+# Plain and chopped copy error in mismatch, outside CI
+# ------------------------------------------------------------------------------
+# The copy and chop benches in 30 samples at 5, 20 and 50 uA at typical
+# (SAMPLES and JOBS set them), into doc/mismatch.rst and doc/plot_mismatch.png.
+mismatch: layout
+	$(PYTHON) bench/mismatch.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
