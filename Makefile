@@ -95,6 +95,7 @@ transfer: layout
 # ------------------------------------------------------------------------------
 # The copy and chop benches in 30 samples at 5, 20 and 50 uA at typical
 # (SAMPLES and JOBS set them), into doc/mismatch.rst and doc/plot_mismatch.png.
+# About 95 minutes on two cores, 85 of them in the copy bench.
 mismatch: layout
 	$(PYTHON) bench/mismatch.py
 
