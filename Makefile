@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer plots test pytest signoff clean
+.PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer mismatch plots test pytest signoff clean
 
 # An empty HOME must work, so the tools get a folder of their own and pip
 # keeps no cache.
@@ -109,6 +109,15 @@ flow: $(VENV)
 # cores (JOBS sets them), and writes doc/transfer.rst.
 transfer: cosim layout $(VENV)
 	$(PYTHON) bench/transfer.py
+
+# ------------------------------------------------------------------------------
+# Plain and chopped copy error in mismatch, outside CI
+# ------------------------------------------------------------------------------
+# The copy and chop benches in 30 samples at 5, 20 and 50 uA at typical
+# (SAMPLES and JOBS set them), into doc/mismatch.rst and doc/plot_mismatch.png.
+# About 95 minutes on two cores, 85 of them in the copy bench.
+mismatch: layout $(VENV)
+	$(PYTHON) bench/mismatch.py
 
 # ------------------------------------------------------------------------------
 # Checks that CI runs
