@@ -8,10 +8,12 @@
 * search that cannot reach iload prints the current at both ends of the length
 * range. The bench's own run then measures IDDQ again and prints no figure when
 * it is more than 3% from iload.
-* VTH is raised above VDD for the search, so the oscillator stays idle and the
-* ramp rests at the top. The solver stopped with 'timestep too small' at
-* comparator edges in repeated runs of one process, and the load current does
-* not depend on the ramp.
+* VTH is raised 50 mV above VDD for the search, so the oscillator stays idle
+* and the ramp rests at the top. The solver stopped with 'timestep too small'
+* at comparator edges in repeated runs of one process, and the load current
+* does not depend on the ramp. A fixed 1.5 V, far above the 1.08 V supply,
+* crowded the time points after the supply ramp at slow and cost 30% of a
+* copy run.
 * The bench defines lload, vth and trim_tmax, and gets its own vth back
 * afterwards. trim_tmax is 1 ns where the ramp is free and 20 ns where a
 * source holds it.
@@ -19,6 +21,7 @@
 .csparam itarget = {iload}
 .csparam vthcs   = {vth}
 .csparam tmax    = {trim_tmax}
+.csparam vsearch = {vdd + 0.05}
 
 .control
 set num_threads=1
@@ -27,7 +30,7 @@ set num_threads=1
 * copied into the const plot before the first alterparam and restored from it.
 setplot const
 let vthrun = vthcs
-alterparam vth = 1.5
+alterparam vth = $&vsearch
 
 * Lengths of a drawable rhigh fixture, from just above the kit's 0.96 um
 * minimum. Beyond 200 um the start-up device can hold the reference at a few
