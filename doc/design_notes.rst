@@ -463,6 +463,38 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    Icarus read the bench before the plusarg package that it imports and
    stopped. The sources are now given first and the bench last.
 
+2.21 Copy bench took 13 of 36 minutes of CI
+   The copy bench ran three transients from power-up, two with the ramp held
+   and one with it running at a 1 ns step, after the load trim, about 100 s
+   at tt, and the copy_error fault reran it at nine points. Both held cases
+   now share one transient at a free step (2.3 s at tt, 20 uA), and only the
+   running case keeps its own run at a 1 ns step (51 s). Released from the
+   held state in the same transient, with a free step or with breakpoints
+   every nanosecond, the running case stopped with 'timestep too small' at
+   node TESTB in three of nine runs (copy bench runs, tt, slow and fast), so
+   it starts afresh. The held cases are measured 4 us or more after start-up
+   or the ramp's step, because the copy settles with a time constant of
+   about 1 us at slow and read 0.2% high at 7 us at 5 uA.
+
+2.22 Load trim was slow at the slow corner
+   The trim raised VTH to 1.5 V, far above the 1.08 V supply, and each 4 us
+   trim pass at slow then crowded about 7,400 time points into the half
+   microsecond after the supply ramp. With VTH 50 mV above the corner's VDD a
+   copy run at slow, 5 uA, took 91 s against 131 s, with the same trimmed
+   length (copy bench runs).
+
+2.23 Averages of the chopped copy
+   ngspice's avg measure gave 0.330 for an exact 0.350 on a test ramp and
+   cut a span that ran past the end of the run without a word. The chop
+   bench takes its averages as trapezoid sums over whole steps, puts the
+   spans' ends on time points as corners of CHOP's waveform, and checks each
+   span's length before it prints a figure. Its first window opened at 8 us,
+   where the copy at 5 uA still moved by 0.07 to 0.12% after start-up
+   without any chopper, so the window opens at 12 us. With 20 fF added from
+   CHOP to VGATE and to VCOPY in a scratch copy, the window error moved by at
+   most 1.4 fC between a 20 ns and a 0.5 ns step limit, a tenth of the 16 fC
+   budget, so the bench keeps the 20 ns limit (chop bench runs, tt, 5 uA).
+
 3. Layout
 =========
 
