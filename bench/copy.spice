@@ -76,8 +76,8 @@ set vgate1 = $&vgate_high
 * The source is let go and VTH set to the oscillator's 0.6 V. Whole periods
 * are taken from the first OSC edge after 9 us, past start-up, to the last.
 * This run starts afresh with its step held to 1 ns. Released from the held
-* state in the same transient, with a free step or with breakpoints every
-* nanosecond, it stopped with 'timestep too small' in three of nine runs.
+* state in the same transient, it stopped with 'timestep too small' at TESTB
+* with a free step and with breakpoints every nanosecond.
 alterparam rhold = 1e12
 alterparam vth   = 0.6
 reset

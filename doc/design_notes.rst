@@ -469,10 +469,10 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    at tt, and the copy_error fault reran it at nine points. Both held cases
    now share one transient at a free step (2.3 s at tt, 20 uA), and only the
    running case keeps its own run at a 1 ns step (51 s). Released from the
-   held state in the same transient, with a free step or with breakpoints
-   every nanosecond, the running case stopped with 'timestep too small' at
-   node TESTB in three of nine runs (copy bench runs, tt, slow and fast), so
-   it starts afresh. The held cases are measured 4 us or more after start-up
+   held state in the same transient, the running case stopped with
+   'timestep too small' at node TESTB at slow, 5 uA, with a free step, and in
+   three of nine runs with breakpoints every nanosecond (copy bench runs at
+   tt, slow and fast), so it starts afresh. The held cases are measured 4 us or more after start-up
    or the ramp's step, because the copy settles with a time constant of
    about 1 us at slow and read 0.2% high at 7 us at 5 uA.
 
