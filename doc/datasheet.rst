@@ -101,6 +101,9 @@ input through 100 ohm with 1 ns edges and VTH through 10 kohm.
    * - OSC
      - output
      - oscillator output, one pulse a period
+   * - CHOP
+     - input
+     - chopper state of the copy loop, 0 the plain copy, from porci_conv's chop, held at 0 inside the OTA in off mode
 
 The conversion logic porci_conv has the pins below.
 
@@ -127,6 +130,10 @@ The conversion logic porci_conv has the pins below.
      - input
      - 1
      - 1 selects the 64-cycle window, 0 the 1024-cycle window
+   * - chop_en
+     - input
+     - 1
+     - 1 selects the chopped conversion, taken with start
    * - osc
      - input
      - 1
@@ -147,6 +154,10 @@ The conversion logic porci_conv has the pins below.
      - output
      - 1
      - code and flag valid, cleared when a start is taken
+   * - chop
+     - output
+     - 1
+     - drives CHOP, high for the middle half of a chopped window, low otherwise
 
 3. Operating conditions
 =======================
