@@ -361,7 +361,40 @@ own reading of a default group gives about 31 fJ. The figure above is the
 stock reading. The flow bench also prints the other reading
 (power_default_once_uw), which no goal uses.
 
-8. Real-number model
+8. Chopped conversion
+=====================
+
+A conversion started with chop_en high runs the copy loop chopped. Two
+switch sets in the OTA, driven by CHOP, exchange VMON and VCOPY at the input
+pair's gates and the diode and output roles of the NMOS mirror halves. The
+loop keeps its polarity, while the offsets of the input pair, the fold
+resistors, the fold cascodes and the mirror change sign. porci_conv holds
+chop low for the first quarter of the window, high for the middle half and
+low for the last quarter, counted in clk cycles of the window that the code
+counts. Each state then holds for exactly half the window, and the settling
+lags of the rising and falling toggles cancel. chop is low while idle, after
+reset and with chop_en low, so a window opens on a copy settled in state 0.
+In off mode the OTA holds its switches in state 0 whatever CHOP does.
+
+The chop bench measures the chopped copy as a conversion sees it. It
+integrates MK's drain current into a held VRAMP over one 64-cycle window at
+10 MHz, with CHOP driven through 100 ohm with 1 ns edges, and compares the
+mean with IDDQ over the same window. Toggle charge and settling lag count.
+The table gives the chopped copy error of the whole run at each corner,
+with the OTA and header extracted.
+
+@CHOP_CORNERS@
+
+The mismatch run ``make mismatch`` takes 30 samples at tt at each load,
+with the OTA and header extracted, through the plain copy bench and the
+chop bench. The table gives the sigma of each and the samples outside the
+copy limit. doc/mismatch.rst lists every sample.
+
+@MISMATCH@
+
+.. image:: plot_mismatch.png
+
+9. Real-number model
 ====================
 
 The real-number model (model/porci_model.sv) drives the real
@@ -428,8 +461,8 @@ fits at slow and fast, which agree within 0.31% and 0.88%.
      - 5.0368
      - 0.04
 
-9. Drawn blocks
-===============
+10. Drawn blocks
+================
 
 The header and the OTA are drawn by KLayout scripts from the kit's PCells
 (``make layout``). Each passes the kit's DRC and signoff's LVS in its own
@@ -492,7 +525,7 @@ extracted parasitics and a 5% derate. clk is timed at 10 MHz and OSC at
    * - Worst hold slack, fast (1.32 V, -40 C)
      - 0.110 ns
 
-10. Planted faults
+11. Planted faults
 ==================
 
 Each fault below is a patch that signoff applies to a copy of the project,
@@ -525,7 +558,7 @@ The table lists the four faults.
      - logic_bench
      - 5 checks failed
 
-11. Open items
+12. Open items
 ==============
 
 Every row of the specification is measured and met. signoff/pending lists
