@@ -241,3 +241,55 @@ the change that the flow's power figure brought to the plan's counter.
        own 11-bit width.
      - logic_bench (300 uA at 1 MHz on both windows), flow bench and the
        monitor_power_uw goal
+
+5. Review of the chopped copy loop
+==================================
+
+The chopped copy loop changed the architecture, so it was reviewed in the
+same way before the switches were drawn, with the built design's measured
+figures. The table gives its four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - In either state an open mirror switch joins X to a node a few
+       millivolts away. At ff, 1.32 V, 125 C a minimum-length NMOS leaks
+       0.4 to 6 nA per um there, and a current at X reaches the copy
+       multiplied by 10 to 30, so a few um of switch could put 0.7 uA into
+       a 5 uA copy in state 0 as well.
+     - high
+     - @FIX23@
+     - copy_error at fast, 5 uA (state 0), chop_error at fast, 5 uA
+   * - 24
+     - Chopped rows taken as the mean of two DC states would pass 0.2 uA of
+       toggle charge or settling lag at 5 uA, because a 0.05% share of a
+       6.4 us window at 5 uA is only 16 fC.
+     - medium
+     - The chop bench integrates MK's drain current into a held VRAMP over
+       one whole 0110 window with CHOP driven through 100 ohm with 1 ns
+       edges, and compares the mean with IDDQ over the same window.
+     - chop_error (every corner and load), chop_yield
+   * - 25
+     - The device groups add to 1.13% in quadrature while the whole run
+       read 1.40% at 20 uA extracted and 0.90% on the schematic, so the
+       chopped sigma could rest on an unexplained part outside the switch
+       sets.
+     - medium
+     - Group runs on both netlists traced the difference to the sampling of
+       30 renumbered draws, with equal group sigmas and 1.10% against 1.15%
+       over 130 seeds (design notes 1.22). The chopped rows run on the
+       extracted OTA.
+     - chop_sigma, chop_yield
+   * - 26
+     - The monitor power goal read 98.9 of 100 uW, and the chop logic adds
+       about 1 uW.
+     - low
+     - @FIX26@
+     - monitor_power_uw goal
