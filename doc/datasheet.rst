@@ -25,7 +25,9 @@ on, so the monitored block sees the same drop in both modes. The copy PMOS
 MC shares gate and source with MS. A two-stage Miller OTA drives the gate
 of the cascode MK until MC's drain sits at VMON, so MC carries the same
 current as MS. MK's drain charges a 16 pF ramp capacitor, and a comparator
-resets it each time it reaches VTH.
+resets it each time it reaches VTH. In a chopped conversion two switch sets
+in the OTA reverse the sign of its offset for the middle half of the window,
+so the offset averages out of the count (section 8).
 
 .. code-block:: text
 
@@ -54,7 +56,7 @@ The macro consists of the blocks below.
      - MS, MC and MB as four 2.5u/1u units each, MK, test inverter
    * - porci_ota
      - netlist/porci_ota.spice
-     - folded two-stage Miller OTA with an NMOS input pair
+     - folded two-stage Miller OTA with an NMOS input pair, input and mirror chopper switches
    * - porci_bias
      - netlist/porci_bias.spice
      - beta-multiplier reference with start-up and enable
@@ -66,7 +68,7 @@ The macro consists of the blocks below.
      - analog top with estimated wire loads
    * - porci_conv
      - rtl/porci_conv.sv
-     - Gray counter, synchronisers, windows, code and flag
+     - Gray counter, synchronisers, windows, code, flag and chop sequence
    * - porci_model
      - model/porci_model.sv
      - real-number model of the copy path and oscillator
@@ -295,12 +297,15 @@ Timing is counted in rising clk edges. Edge k is the first edge at which
 start is sampled high while no conversion runs. Start passes a two-flop
 synchroniser, so it is taken at edge k + 2, in step with the OSC count,
 which reaches the clk domain through two flops as well. Code, flag and done
-are cleared and short_win is latched there. The window
+are cleared and short_win and chop_en are latched there. The window
 lasts N cycles, 64 with short_win high and 1024 with it low. Done rises at
 edge k + N + 2, where the final code and the flag (code > limit, with limit
 read at that edge) are registered. The code counts up during the window and
 is valid only while done is high. Code, flag and done hold until the next
-start is taken.
+start is taken. With chop_en high, chop rises N/4 cycles and falls 3N/4
+cycles into the window that the code counts, and is low otherwise. Inside a
+window the code and the upper cycle bits are clocked on every second clk
+edge through a clock gate, and the code at done is the same.
 
 The table gives the behaviour in the special cases.
 
@@ -321,6 +326,8 @@ The table gives the behaviour in the special cases.
      - the clk domain leaves reset at the second clk edge, and a start first sampled at that edge or later is taken
    * - oscillator stopped (TEST low or no current)
      - code 0, done rises on time
+   * - chop_en changed during a conversion
+     - no effect until the next start
 
 After TEST rises, the bias starts and the copy settles within the startup
 row's figure above, so a conversion may start 10 us after TEST rises. The
