@@ -47,7 +47,9 @@ $(COSIM_VVP): $(RTL)
 # ------------------------------------------------------------------------------
 layout: $(LAYOUT)
 
-build/layout/%.gds: layout/%.py layout/draw.py $(VENV)
+# The venv is order-only, so a copied tree with an older stamp, as a planted
+# fault builds, draws without installing the packages again.
+build/layout/%.gds: layout/%.py layout/draw.py | $(VENV)
 	$(PYTHON) layout/$*.py $@
 
 # The committed pictures of the drawn blocks

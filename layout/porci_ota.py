@@ -9,29 +9,35 @@ from draw import TRACK_PITCH, VIA_PAD, Drawing, Row
 # ------------------------------------------------------------------------------
 # Device rows, bottom to top
 # ------------------------------------------------------------------------------
-# Each unit is (w, l, left strip, gate, right strip). The input pair (A on
-# INP, B on INN) fills two rows that mirror each other, so both halves share
-# one centroid. The mirror's four half units sit the same way in two rows
-# between the second-stage units, and the fold cascodes interleave ABBAAB.
+# Each unit is (w, l, left strip, gate, right strip). The input pair (A on G1,
+# B on G2) fills two rows that mirror each other, so both halves share one
+# centroid. The mirror's four half units sit the same way in two rows between
+# the second-stage units, and the fold cascodes interleave ABBAAB. Both switch
+# sets are drawn mirror-symmetric about their row's centre, so the switches
+# that one chopper state closes are the mirror images of the other state's.
 
-PAIR   = ("6u", "15u")
-MIRROR = ("1u", "25u")
-BIAS   = ("1u", "4u")
-CASC   = ("16u", "2u")
-LOAD   = ("4u", "2u")
-SWITCH = ("0.3u", "0.13u")
+PAIR    = ("6u", "15u")
+MIRROR  = ("1u", "25u")
+BIAS    = ("1u", "4u")
+CASC    = ("8u", "2u")
+LOAD    = ("8u", "2u")
+SWITCH  = ("0.3u", "0.13u")
+MSWITCH = ("1u", "0.3u")
+ISWITCH = ("2u", "0.13u")
+GATE    = ("0.5u", "0.13u")
+DELAY   = ("0.3u", "0.13u")
 
 
 def pair(side):
-    return PAIR + (("F1", "INP", "TAIL") if side == "A" else ("F2", "INN", "TAIL"))
+    return PAIR + (("F1", "G1", "TAIL") if side == "A" else ("F2", "G2", "TAIL"))
 
 
 def cascode(side):
-    return CASC + (("X", "PC", "F1") if side == "A" else ("Y", "PC", "F2"))
+    return CASC + (("D1", "PC", "F1") if side == "A" else ("D2", "PC", "F2"))
 
 
 def mirror(side):
-    return MIRROR + (("Y", "Y", "VSS") if side == "A" else ("X", "Y", "VSS"))
+    return MIRROR + (("D2", "Y", "VSS") if side == "A" else ("D1", "Y", "VSS"))
 
 
 STAGE = MIRROR + ("OUT", "X", "S7")
@@ -41,6 +47,15 @@ ROWS = [
     ("nmos", [pair(side) for side in "BAABBAABBA"]),
     ("nmos", [STAGE] * 2 + [mirror(side) for side in "AB"] + [STAGE] * 2),
     ("nmos", [STAGE] * 2 + [mirror(side) for side in "BA"] + [STAGE] * 2),
+
+    # mirror switches, X at both ends, Y inside them, the gap switch between
+    ("nmos", [
+        MSWITCH + ("D1", "P0", "X"),
+        MSWITCH + ("D1", "P1", "Y"),
+        MSWITCH + ("D1", "EQ", "D2"),
+        MSWITCH + ("Y", "P0", "D2"),
+        MSWITCH + ("X", "P1", "D2"),
+    ]),
     ("nmos", [
         BIAS + ("IBIAS", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
@@ -48,7 +63,6 @@ ROWS = [
         BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("PC", "IBIAS", "VSS"),
         BIAS + ("PL", "IBIAS", "VSS"),
-        BIAS + ("PC", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
         BIAS + ("TAIL", "IBIAS", "VSS"),
@@ -60,7 +74,24 @@ ROWS = [
         SWITCH + ("Y", "ENB", "NOY"),
         SWITCH + ("NOY", "ENB", "VSS"),
     ]),
-    ("pmos", [cascode(side) for side in "ABBAAB"] + [CASC + ("SR", "PC", "PC")] * 8),
+
+    # chopper phases, NMOS halves
+    ("nmos", [
+        GATE + ("NG", "CHOP", "NCH"),
+        GATE + ("NCH", "EN", "VSS"),
+        GATE + ("CG", "NG", "VSS"),
+        GATE + ("P1", "NG", "VSS"),
+        GATE + ("P1", "P0D", "VSS"),
+        GATE + ("P0", "CG", "VSS"),
+        GATE + ("P0", "P1D", "VSS"),
+        DELAY + ("P0B", "P0", "VSS"),
+        DELAY + ("P0D", "P0B", "VSS"),
+        DELAY + ("P1B", "P1", "VSS"),
+        DELAY + ("P1D", "P1B", "VSS"),
+        DELAY + ("EQ", "P0", "VSS"),
+        DELAY + ("EQ", "P1", "VSS"),
+    ]),
+    ("pmos", [cascode(side) for side in "ABBAAB"] + [CASC + ("SR", "PC", "PC")] * 4),
     ("pmos", [
         LOAD + ("PL", "PL", "VDD"),
         LOAD + ("OUT", "PL", "VDD"),
@@ -74,6 +105,31 @@ ROWS = [
         SWITCH + ("Y", "VDD", "NDY"),
         SWITCH + ("NDY", "VDD", "VDD"),
     ]),
+
+    # input switches, INP at both ends, INN inside them
+    ("pmos", [
+        ISWITCH + ("INP", "P1", "G1"),
+        ISWITCH + ("INN", "P0", "G1"),
+        ISWITCH + ("G2", "P1", "INN"),
+        ISWITCH + ("G2", "P0", "INP"),
+    ]),
+
+    # chopper phases, PMOS halves
+    ("pmos", [
+        GATE + ("NG", "CHOP", "VDD"),
+        GATE + ("NG", "EN", "VDD"),
+        ("1u", "0.13u", "CG", "NG", "VDD"),
+        ("2u", "0.13u", "NQ1", "P0D", "VDD"),
+        ("2u", "0.13u", "P1", "NG", "NQ1"),
+        ("2u", "0.13u", "NQ0", "P1D", "VDD"),
+        ("2u", "0.13u", "P0", "CG", "NQ0"),
+        ("0.6u", "0.13u", "P0B", "P0", "VDD"),
+        ("0.6u", "0.13u", "P0D", "P0B", "VDD"),
+        ("0.6u", "0.13u", "P1B", "P1", "VDD"),
+        ("0.6u", "0.13u", "P1D", "P1B", "VDD"),
+        ("1u", "0.13u", "NQE", "P0", "VDD"),
+        ("1u", "0.13u", "EQ", "P1", "NQE"),
+    ]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -85,7 +141,7 @@ ROWS = [
 # add up to the schematic's resistor.
 RESISTOR_GROUPS = [
     [("RF1", 2.0, 40.6, 5, "VDD", "F1"), ("RF2", 2.0, 40.6, 5, "VDD", "F2")],
-    [("RR", 1.0, 38.5, 5, "VDD", "SR")],
+    [("RR", 1.0, 38.5, 10, "VDD", "SR")],
     [("RZ", 1.0, 42.0, 11, "X", "CZ")],
 ]
 SALICIDE_SPACE = 0.5     # between the PCells' SalBlock, above the 0.42 um rule
@@ -96,7 +152,7 @@ CAP_SIZE = 40.0
 
 ROW_SPACE = 1.2
 COLUMN_X0 = -1.0
-PORTS     = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "EN", "ENB"]
+PORTS     = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "EN", "ENB", "CHOP"]
 
 
 def resistors(d, x, y):

@@ -10,10 +10,10 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-XHEADER  VDD VSS VMON VCOPY VGATE VCHARGE TEST TESTB  porci_header
-XOTA     VDD VSS VMON VCOPY VOTA IOTA TEST TESTB      porci_ota
-XBIAS    VDD VSS TEST TESTB IOTA IOSC                 porci_bias
-XOSC     VDD VSS VRAMP VTH OSC IOSC TEST TESTB        porci_osc
+XHEADER  VDD VSS VMON VCOPY VGATE VCHARGE TEST TESTB        porci_header
+XOTA     VDD VSS VMON VCOPY VOTA IOTA TEST TESTB CHOP       porci_ota
+XBIAS    VDD VSS TEST TESTB IOTA IOSC                       porci_bias
+XOSC     VDD VSS VRAMP VTH OSC IOSC TEST TESTB              porci_osc
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
