@@ -495,6 +495,22 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    most 1.4 fC between a 20 ns and a 0.5 ns step limit, a tenth of the 16 fC
    budget, so the bench keeps the 20 ns limit (chop bench runs, tt, 5 uA).
 
+2.24 Held-case figures lost between plots
+   The copy bench's running case starts a new plot, where the held cases'
+   measures are out of reach. A plot name held in a variable reached them
+   in ngspice (``{$held}.name``), but signoff takes braces in a deck for a
+   parameter and dropped them, so the run printed zeros and stopped on a
+   division. The held cases now pass their figures to the running case's
+   plot as variables, which keep six digits, so each case's error is taken
+   as a difference in its own plot first.
+
+2.25 Supply meters inside the metered top read nothing
+   The power bench's block meters are voltage sources inside a subcircuit,
+   whose currents ngspice names v.xsplit.vmota and so on, not xsplit.vmota.
+   The first run found no such vectors and printed no split. The split
+   prints only when the metered copy's total agrees with the top's within
+   1%, and it agreed exactly (power bench run, tt, 5 uA).
+
 3. Layout
 =========
 
