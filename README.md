@@ -41,11 +41,11 @@ schematics with estimated wire loads.
 | Block | File | Contents | Layout |
 |---|---|---|---|
 | porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter | layout/porci_header.py, 494 um2 |
-| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor | layout/porci_ota.py, 26,190 um2 |
+| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor, input and mirror chopper switches | layout/porci_ota.py, 36,783 um2 |
 | porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable | schematic |
 | porci_osc | netlist/porci_osc.spice | 16 pF ramp, two-stage comparator, one-shot, stacked reset switch | schematic |
 | porci | netlist/porci.spice | analog top with estimated wire loads between blocks | schematic |
-| porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag and done | RTL |
+| porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag, done and the chop sequence | RTL |
 
 ## 2. Results
 
@@ -103,15 +103,18 @@ The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim and the IHP SG13G2 kit under `PDK_ROOT`,
 Magic and Netgen (which signoff's LVS uses), Icarus Verilog 13, GNU make and
 Python 3.11, and OpenROAD with Yosys and the OpenROAD flow scripts under
-`FLOW_HOME` for the logic flow. `.ci/run` makes a virtual environment under
-`build/` with numpy, scipy, pytest, psutil, matplotlib and the klayout
-module, which runs the kit's PCells for the layout scripts.
+`FLOW_HOME` for the logic flow. Every make target that needs them first
+makes a virtual environment under `build/` with numpy, scipy, pytest,
+psutil, matplotlib and the klayout module, which runs the kit's PCells for
+the layout scripts, and builds the layout and the Icarus image that it
+uses. An empty HOME works.
 
-Two commands set up and check a fresh clone. The first installs the Python
-packages and then runs the second, which is the test command that CI runs.
+Two commands serve a fresh clone. The first runs the main job, the whole
+circuit converting at typical. The second passes the tests, and is the
+command that CI runs through `.ci/run`.
 
 ```
-bash .ci/run
+make convert
 make test
 ```
 
@@ -120,6 +123,7 @@ make test
 | `make convert` | the whole circuit converts 5, 20 and 50 uA at typical and prints the codes |
 | `make logic` | the logic bench and reset test in Icarus, porci_conv around the real-number model |
 | `make flow` | porci_conv through the stock OpenROAD flow into build/flow, with its slack, violations and power |
+| `make venv` | the virtual environment with the Python packages of requirements.txt |
 | `make layout` | draws the header and the OTA into build/layout/ |
 | `make rules` | the project's own LU.b and wide-line spacing measures on the drawn blocks |
 | `make test` | pytest, the rule measures, then `signoff run` on each configuration in `signoff/`, then the open items |
@@ -127,6 +131,7 @@ make test
 | `make load-sweep` | the bench load trimmed at 5 to 60 uA over 20 combinations of process, supply and temperature, outside CI |
 | `make transfer` | 0 to 60 uA through the model at each corner's fit, both windows and five clocks, outside CI, into doc/transfer.rst |
 | `make noise` | the code repeatability estimate from .noise, outside CI, into doc/noise.rst |
+| `make mismatch` | the plain and the chopped copy error in 30 mismatch samples at 5, 20 and 50 uA, outside CI, into doc/mismatch.rst |
 | `make plots` | the datasheet plots and doc/characteristics.rst from the last whole run and `make transfer` |
 | `make layout-plots` | the layout pictures in doc/ |
 
