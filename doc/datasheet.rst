@@ -478,7 +478,9 @@ header holds MS and MC as four 2.5u/1u units each in one common-centroid row
 (ABBABAAB) between two dummies, MB beside them, and MK in its own well on
 VCOPY. The OTA holds its input pair in two rows that mirror each other, the
 mirror in half units over two rows, the fold cascodes and fold resistors
-interleaved, the nulling resistor and the Miller capacitor.
+interleaved, the nulling resistor and the Miller capacitor. Each chopper
+switch set fills a row drawn mirror-symmetric about its centre, so the two
+states see the same wiring.
 
 The table gives each drawn block's own row in the whole run.
 

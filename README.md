@@ -176,7 +176,10 @@ dummies, MB beside them, MK below in its own well on VCOPY, and the test
 inverter at the end. The OTA holds its input pair in two rows that mirror
 each other, the mirror in half units across two rows, the fold cascodes
 ABBAAB, the fold resistors interleaved segment by segment, the nulling
-resistor and the Miller capacitor. Every N+ area lies within 1.6 um
+resistor and the Miller capacitor. Each chopper switch set fills a row of
+its own, drawn mirror-symmetric about the row's centre, so the switches
+that one state closes are the mirror images of those that the other state
+closes, and the phase gates have two rows away from the switch sets. Every N+ area lies within 1.6 um
 (header) and 16.5 um (OTA) of a substrate tie, and no wide-line spacing is
 under the kit's rule (`make rules`).
 
