@@ -353,20 +353,51 @@ The table gives the figures of the whole run.
      - Power (uW)
      - Source
    * - Analog, tt, 50 uA
-     - 59.2
+     - 57.9
      - power bench, header and OTA extracted
    * - Logic, 8 MHz, OSC at 5.04 MHz
-     - 39.7
+     - 37.0
      - flow bench, routed layout with extracted parasitics
    * - Monitor (goal monitor_power_uw, at most 100)
-     - 98.9
+     - 94.9
      - sum of the two
 
+The power bench also runs a copy of the analog top with a meter in each
+block's supply, and prints the split when its total agrees with the top's
+within 1%. The table gives each block's share at tt in the same run. The
+oscillator's share grows with the load, because the reset driver switches
+once a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 5 uA (uW)
+     - 50 uA (uW)
+   * - porci_header (test inverter)
+     - 0.0006
+     - 0.0013
+   * - porci_ota
+     - 17.24
+     - 17.25
+   * - porci_bias
+     - 8.00
+     - 8.00
+   * - porci_osc
+     - 27.71
+     - 32.65
+   * - Analog part
+     - 52.95
+     - 57.90
+
 OpenSTA counts a flop's default clock-pin power group on top of its
-state-dependent groups, which reads about 55 fJ a cycle where the Liberty's
-own reading of a default group gives about 31 fJ. The figure above is the
-stock reading. The flow bench also prints the other reading
-(power_default_once_uw), which no goal uses.
+state-dependent groups, and adds a clock gate's enable toggles to its
+gated clock's rate, so the logic's figure reads high (design notes 4.5 and
+4.8). The figure above is the stock reading.
+
+In off mode the macro draws the current of the off_current row over the
+monitored block's own, 0.029 uA at tt, 0.002 uA at slow and 1.74 uA at fast
+(off bench of the whole run, ramp free, 60 kohm load).
 
 8. Chopped conversion
 =====================
@@ -390,7 +421,59 @@ mean with IDDQ over the same window. Toggle charge and settling lag count.
 The table gives the chopped copy error of the whole run at each corner,
 with the OTA and header extracted.
 
-@CHOP_CORNERS@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IDDQ (uA)
+     - Chopped error (of limit)
+     - Chopped error (%)
+     - State 0 at DC (%)
+   * - tt
+     - 5
+     - 0.021
+     - -0.127
+     - -0.173
+   * - tt
+     - 20
+     - 0.036
+     - -0.081
+     - -0.066
+   * - tt
+     - 50
+     - 0.027
+     - -0.041
+     - -0.032
+   * - slow
+     - 5
+     - 0.043
+     - -0.261
+     - -0.287
+   * - slow
+     - 20
+     - 0.051
+     - -0.114
+     - -0.089
+   * - slow
+     - 50
+     - 0.035
+     - -0.052
+     - -0.039
+   * - fast
+     - 5
+     - 0.110
+     - -0.657
+     - -0.769
+   * - fast
+     - 20
+     - 0.117
+     - -0.262
+     - -0.244
+   * - fast
+     - 50
+     - 0.075
+     - -0.113
+     - -0.103
 
 The mismatch run ``make mismatch`` takes 30 samples at tt at each load,
 with the OTA and header extracted, through the plain copy bench and the
@@ -406,7 +489,7 @@ copy limit. doc/mismatch.rst lists every sample.
 
 The real-number model (model/porci_model.sv) drives the real
 rtl/porci_conv.sv in Icarus. Its copy is Icopy = gain (IDDQ - Ileak) +
-offset in test mode, which settles to a new value with a first-order time
+offset + chop offset_chop in test mode, with chop = +1 or -1, which settles to a new value with a first-order time
 constant tau, and none in off mode. Its ramp charges a capacitance
 Cramp = Q / (VTH - residue) from the residue to VTH, where OSC rises, and
 after the dead time td the ramp restarts from the residue. The model
@@ -417,7 +500,8 @@ Every parameter is a plusarg that the model bench fits at its corner from
 block runs. Q and td pass exactly through the oscillator's periods at 10 and
 40 uA of ramp current, with the ramp's wire load of the analog top. Gain and
 offset come from the copy path at about 10 and 40 uA with VRAMP held at
-0.3 V. tau comes from a 20% load step at the lower load, Ileak from an
+0.3 V, in both CHOP states, whose mean gives offset and half the difference
+offset_chop. tau comes from a 20% load step at the lower load, Ileak from an
 off-mode copy device at the upper load's drop, and the residue from the
 ramp level where the reset switch opens. The convert bench makes the same
 fit in its own run and takes its expected code at each corner from it.
@@ -425,8 +509,9 @@ fit in its own run and takes its expected code at each corner from it.
 The table gives the parameters that the model bench of the whole run
 fitted at tt, and its OSC frequency against the whole transistor chain
 (bench load, header, OTA, bias and oscillator) in the same run. The model
-agrees within 0.12% (specification limit 2%). doc/transfer.rst gives the
-fits at slow and fast, which agree within 0.31% and 0.88%.
+agrees within 0.14% (specification limit 2%). doc/transfer.rst gives the
+fits at slow and fast of the earlier, unchopped design, which agreed within
+0.31% and 0.88%. It was not run again for the chopped OTA.
 
 .. list-table::
    :header-rows: 1
@@ -440,13 +525,15 @@ fits at slow and fast, which agree within 0.31% and 0.88%.
    * - residue
      - -3.84 mV
    * - gain
-     - 0.99973
+     - 0.99968
    * - offset
-     - 3.3 nA
+     - -2.70 nA
+   * - offset_chop
+     - 0.062 nA
    * - Ileak
      - 0.018 nA
    * - tau
-     - 498 ns
+     - 533 ns
 
 .. list-table::
    :header-rows: 1
@@ -456,17 +543,17 @@ fits at slow and fast, which agree within 0.31% and 0.88%.
      - Model (MHz)
      - Error (%)
    * - 5.0
-     - 0.51067
-     - 0.51124
-     - 0.11
+     - 0.50992
+     - 0.51061
+     - 0.14
    * - 20.0
-     - 2.0328
-     - 2.0353
+     - 2.0321
+     - 2.0346
      - 0.12
    * - 50.0
-     - 5.0347
-     - 5.0368
-     - 0.04
+     - 5.0337
+     - 5.0353
+     - 0.03
 
 10. Drawn blocks
 ================
@@ -498,10 +585,10 @@ The table gives each drawn block's own row in the whole run.
      - -0.2 to 0.2%
      - -0.022%, fast
    * - porci_ota
-     - 26,188
+     - 36,783
      - ota_gain, open-loop DC gain with MK's gate as load
      - at least 72 dB
-     - 78.8 dB, fast
+     - 78.1 dB, fast
 
 .. image:: porci_header_layout.png
 
@@ -521,18 +608,18 @@ extracted parasitics and a 5% derate. clk is timed at 10 MHz and OSC at
 
    * - Figure
      - Value
-   * - Cells, of them flops
-     - 448, 61
+   * - Cells, of them sequential
+     - 478, 63
    * - Cell area
-     - 6,298 um2
+     - 6,697 um2
    * - Die area
-     - 24,221 um2
+     - 25,091 um2
    * - Routing and antenna violations
      - 0
    * - Worst setup slack, slow (1.08 V, 125 C)
-     - 17.57 ns
+     - 17.20 ns
    * - Worst hold slack, fast (1.32 V, -40 C)
-     - 0.110 ns
+     - 0.121 ns
 
 11. Planted faults
 ==================
@@ -570,15 +657,23 @@ The table lists the four faults.
 12. Open items
 ==============
 
-Every row of the specification is measured and met. signoff/pending lists
-only the missed stretch row below. The items below are known and not closed.
+Every row of the specification and every row of the project's own is
+measured and met. signoff/pending lists only the missed stretch row below.
+The items below are known and not closed.
 
-* The stretch row settling_stretch is missed, with 2.29 us at slow against
+* The stretch row settling_stretch is missed, with 2.39 us at slow against
   2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's
   margin with the drawn wiring (design notes 3.2).
 * The osc bench's dead time is 4.51 ns at slow and at most 4.59 ns at the
   crossings, against the plan's 4.5 ns budget. The nonlinearity that the
   budget serves is 0.35% against the 1% limit (design notes 1.7).
-* Off-mode supply current at fast was not traced (design notes 2.9).
+* The off-mode current at fast (1.74 uA) is held by its row, but the
+  devices that draw it were not traced.
+* The leakage of the open chopper switches into X was not measured on its
+  own. The plain copy at fast, 5 uA shows it together with every other
+  error.
+* doc/transfer.rst, the transfer plot and doc/crossings.rst come from the
+  unchopped design. ``make transfer`` and ``make crossings`` were not run
+  again for the chopped OTA.
 * The bias and the oscillator are not drawn, and are simulated from their
   schematics with estimated wire loads.

@@ -265,7 +265,12 @@ figures. The table gives its four findings.
        multiplied by 10 to 30, so a few um of switch could put 0.7 uA into
        a 5 uA copy in state 0 as well.
      - high
-     - @FIX23@
+     - The mirror switches move only the gate line Y and X between the
+       cascode drains D1 and D2 and carry no DC current. An open switch
+       sits between nodes a few millivolts apart with its gate below both.
+       The plain copy at fast, 5 uA reads 0.141 of the limit in state 0
+       against 0.076 without the switches (whole run). The leakage into X
+       was not measured on its own.
      - copy_error at fast, 5 uA (state 0), chop_error at fast, 5 uA
    * - 24
      - Chopped rows taken as the mean of two DC states would pass 0.2 uA of
@@ -291,5 +296,7 @@ figures. The table gives its four findings.
      - The monitor power goal read 98.9 of 100 uW, and the chop logic adds
        about 1 uW.
      - low
-     - @FIX26@
+     - Two clock gates in the logic took it from 40.7 to 37.0 uW, and a
+       fold-node replica of half the current took the analog part from 59.2
+       to 57.9 uW at 50 uA. The goal reads 94.9 uW (whole run).
      - monitor_power_uw goal

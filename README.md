@@ -59,27 +59,37 @@ each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| copy_error, copy error over (1% + 0.25 uA) | at most 1 | 0.076 | fast, 20 uA | met |
-| copy_sigma, copy error sigma at 20 uA, 30 samples | at most 2% | 1.40% | tt | met |
-| mode_change, monitored current change between modes | at most 0.5% | 0.00005% | fast, 5 uA | met |
+| copy_error, copy error over (1% + 0.25 uA), CHOP low | at most 1 | 0.141 | fast, 5 uA | met |
+| copy_sigma, copy error sigma at 20 uA, 30 samples, CHOP low | at most 2% | 1.09% | tt | met |
+| mode_change, monitored current change between modes | at most 0.5% | 0.0004% | fast, 5 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
-| settling, 20% step from 20 uA | at most 5 us | 2.29 us | slow | met |
-| phase_margin, at 5 and 50 uA | at least 55 deg | 67.3 deg | fast, 50 uA | met |
+| settling, 20% step from 20 uA | at most 5 us | 2.39 us | slow | met |
+| phase_margin, at 5 and 50 uA, worse CHOP state | at least 55 deg | 67.1 deg | fast, 50 uA | met |
 | osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.35% | slow | met |
-| power, analog part | at most 100 uW | 59.2 uW | tt, 50 uA | met |
-| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.31 us | slow | met |
-| function, wrong code or flag, 64-cycle window | 0 | 0 | every corner and load | met |
-| function_tt, code against nominal gain | at most 3 LSB | 0.30 LSB | tt, 50 uA | met |
-| model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.12% | tt, 20 uA | met |
-| logic_bench, failed checks of the logic bench | 0 | 0 | 24 cases | met |
+| power, analog part | at most 100 uW | 57.9 uW | tt, 50 uA | met |
+| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.35 us | slow | met |
+| function, wrong code or flag, 64-cycle window, chopped | 0 | 0 | every corner and load | met |
+| function_tt, code against nominal gain, chopped | at most 3 LSB | 0.72 LSB | tt, 20 uA | met |
+| model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.14% | tt, 5 uA | met |
+| logic_bench, failed checks of the logic bench | 0 | 0 | 64 cases, both chop modes | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | met |
 | flow_violations, routing and antenna | 0 | 0 | | met |
-| setup_slack, slow and fast, 5% derate | at least 0 ns | 17.57 ns | slow | met |
-| hold_slack, slow and fast, 5% derate | at least 0 ns | 0.110 ns | fast | met |
-| logic_power, flow estimate at 8 MHz | none | 39.7 uW | tt | measured (stretch) |
-| copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.025% | tt | met (stretch) |
-| settling_stretch | at most 2 us | 2.29 us | slow | missed (stretch) |
-| monitor_power_uw goal, power plus logic_power | at most 100 uW | 98.9 uW | tt | met |
+| setup_slack, slow and fast, 5% derate | at least 0 ns | 17.20 ns | slow | met |
+| hold_slack, slow and fast, 5% derate | at least 0 ns | 0.121 ns | fast | met |
+| logic_power, flow estimate at 8 MHz | none | 37.0 uW | tt | measured (stretch) |
+| copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.033% | tt | met (stretch) |
+| settling_stretch | at most 2 us | 2.39 us | slow | missed (stretch) |
+| monitor_power_uw goal, power plus logic_power | at most 100 uW | 94.9 uW | tt | met |
+
+The project holds four rows of its own in the same run, with limits of its
+own choosing.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| off_current, supply current in off mode over the load's | at most 3 uA | 1.74 uA | fast | met |
+| chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.117 | fast, 20 uA | met |
+| chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.339 | tt, 50 uA | met |
+| chop_sigma, chopped copy error sigma at 20 uA, 30 samples | at most 0.5% | 0.27% | tt | met |
 
 The drawn blocks have configurations of their own, which run the kit's DRC,
 signoff's LVS and one row each on the extracted block alone. Both pass DRC
@@ -88,12 +98,14 @@ with no violation and match their schematics.
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
 | signoff/porci_header.toml | copy_ratio, copy to sense ratio error at 5 uA, drains held equal | -0.2 to 0.2% | -0.022%, fast | met |
-| signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load | at least 72 dB | 78.8 dB, fast | met |
+| signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load, worse CHOP state | at least 72 dB | 78.1 dB, fast | met |
 
 The stretch settling row was lost when the Miller capacitor grew to keep the
 loop's margin with the drawn wiring (design notes 3.2). `signoff/pending`,
-which CI prints, lists only that stretch row. Four planted faults, two in circuits, one in the
-header's layout and one in the logic, are each caught by their row.
+which CI prints, lists only that stretch row. Five planted faults, three in
+circuits, one in the header's layout and one in the logic, are each caught
+by their row. The chopper's fault sits in the OTA's schematic and drawing
+alike, so the extracted block holds it.
 `make crossings` runs each block's shortest bench at the corner crossings
 and writes doc/crossings.rst.
 
