@@ -167,17 +167,19 @@ window only. doc/datasheet.rst gives the timing, the model and the transfer.
 
 ## 5. Waveforms
 
-The conversion deck of the convert bench was run once more at tt, 20 uA,
-saving the internal nodes (header and OTA extracted, bias and oscillator
-schematic). Between 8 and 14 us VRAMP ramps from -6 mV to 0.599 V at
-1.22 V/us, and OSC gives a 1.24 ns pulse every 0.492 us, within 0.1% of the
-nominal transfer's 0.4916 us. VTH reads 0.599 V at each decision. The OTA
-output holds MK's gate at 0.666 V within 10 mV. VMON - VCOPY is kicked to
-1.75 mV by each reset and falls to -0.57 mV as the ramp rises, and its time
-average is -0.013 mV against a 27.9 mV drop. MK's drain current averages
-20.001 uA against 20.012 uA of IDDQ. After power-up the ramp overshoots to
-0.82 V before the comparator's bias is up, and the first periods are short
-while the loop settles. The window starts 5 us later.
+The convert bench's raw file of the clean-clone run at tt, 20 uA (header and
+OTA extracted, bias and oscillator schematic, chop_en high) was read once
+more by hand. The 64-cycle window at 8 MHz runs from 6.19 to 14.19 us. CHOP
+rises to 1.20 V 16.00 cycles into it and falls 48.00 cycles into it. MK's
+drain current averages 20.009 uA over the window against 20.012 uA of IDDQ.
+It averages 19.992 uA over the first quarter, 20.045 uA over the middle
+half and 19.953 uA over the last quarter, so the two states' offsets and
+the toggles' lags cancel in the mean. OSC gives 17 rising edges in the
+window, one every 0.492 us, and the code reads 17 against 16.28 from the
+fit, which is the count's own quantisation. An earlier run of the
+unchopped design, with its internal nodes saved, found VMON - VCOPY kicked
+to 1.75 mV by each reset with a time average of -0.013 mV against a 27.9 mV
+drop. That run was not repeated for the chopped OTA.
 
 ## 6. Layout
 
