@@ -628,7 +628,7 @@ Each fault below is a patch that signoff applies to a copy of the project,
 and each must make the named row fail. The whole run gives the figure that
 each one reached.
 
-The table lists the four faults.
+The table lists the five faults.
 
 .. list-table::
    :header-rows: 1
@@ -640,11 +640,15 @@ The table lists the four faults.
    * - tests/faults/switch_refill_gate.patch
      - refill device of the reset switch's middle node gated by EN instead of ENB
      - copy_error
-     - 1.077 of limit, fast, 5 uA
+     - 1.145 of limit, fast, 5 uA
    * - tests/faults/ramp_unit_on_vth.patch
      - one 2 pF ramp unit on VTH instead of VRAMP, which moves the fitted Q by 12%
      - function_tt
-     - 5.70 LSB, tt, 50 uA
+     - 4.70 LSB, tt, 50 uA
+   * - tests/faults/chop_switch_phase.patch
+     - the input switch that joins VMON to the G2 half in state 1 gated by the state-0 phase, in the schematic and the drawing
+     - chop_error
+     - 1.957 of limit, fast, 5 uA
    * - tests/faults/header_copy_drain.patch
      - one copy unit of the drawn header strapped to VMON
      - copy_ratio (porci_header)
@@ -652,7 +656,7 @@ The table lists the four faults.
    * - tests/faults/conv_flag_at_limit.patch
      - flag on code >= limit instead of code > limit
      - logic_bench
-     - 5 checks failed
+     - 10 checks failed
 
 12. Open items
 ==============
