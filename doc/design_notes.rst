@@ -511,6 +511,17 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    prints only when the metered copy's total agrees with the top's within
    1%, and it agreed exactly (power bench run, tt, 5 uA).
 
+2.26 Clean-clone CI took 52 minutes against 30
+   The last clean-clone run of ``.ci/run`` took 52.3 minutes, of which the
+   porci configuration's rows took 2268 s and its planted faults 785 s,
+   while two other ngspice runs and a low-priority mismatch run shared the
+   eight cores. The rows hold about 150 CPU minutes: 48 copy runs at about
+   2 minutes each (the running case at a 1 ns step, note 2.21), 108 chop
+   runs at 10 to 20 s each, two power runs that the metered copy doubles to
+   about 5 minutes each, and the convert and model benches. A run on an idle
+   machine was not made, and no bench was shortened further. The item is
+   open.
+
 3. Layout
 =========
 
