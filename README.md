@@ -50,12 +50,15 @@ schematics with estimated wire loads.
 ## 2. Results
 
 The table gives the results of the whole run `signoff run signoff/porci.toml`
-at the three locked corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff
+that `.ci/run` made on a clean clone of the chopped design, at the three
+locked corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff
 1.32 V 125 C), with the header and OTA extracted and the bias and oscillator
 from the schematic, the logic in Icarus and through the OpenROAD flow.
 signoff calls such a run schematic, because two blocks are not drawn. The
 last line of the run is SIGNOFF PASS. doc/datasheet.rst gives every row at
-each corner.
+each corner. The locked rows run with CHOP held low, the plain copy, except
+the phase margin, which is the worse of the two states, and the whole
+circuit, which converts chopped.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
