@@ -480,7 +480,29 @@ with the OTA and header extracted, through the plain copy bench and the
 chop bench. The table gives the sigma of each and the samples outside the
 copy limit. doc/mismatch.rst lists every sample.
 
-@MISMATCH@
+.. list-table::
+   :header-rows: 1
+
+   * - IDDQ (uA)
+     - Plain sigma (%)
+     - Plain outside the copy limit
+     - Chopped sigma (%)
+     - Chopped outside the copy limit
+   * - 5
+     - 4.20
+     - 4 of 30
+     - 0.63
+     - 0 of 30
+   * - 20
+     - 1.09
+     - 0 of 30
+     - 0.27
+     - 0 of 30
+   * - 50
+     - 0.49
+     - 0 of 30
+     - 0.23
+     - 0 of 30
 
 .. image:: plot_mismatch.png
 
