@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := porci_header porci_ota
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer mismatch plots test pytest signoff clean
+.PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer mismatch power-split plots test pytest signoff clean
 
 # An empty HOME must work, so the tools get a folder of their own and pip
 # keeps no cache.
@@ -111,6 +111,13 @@ flow: $(VENV)
 # cores (JOBS sets them), and writes doc/transfer.rst.
 transfer: cosim layout $(VENV)
 	$(PYTHON) bench/transfer.py
+
+# ------------------------------------------------------------------------------
+# Analog power of each block at 5 and 50 uA, outside CI
+# ------------------------------------------------------------------------------
+# The power bench beside a metered copy of the top, about 5 minutes a load.
+power-split: cosim layout $(VENV)
+	signoff sim signoff/porci.toml power_split --corner tt --at iload=5e-6,50e-6
 
 # ------------------------------------------------------------------------------
 # Plain and chopped copy error in mismatch, outside CI

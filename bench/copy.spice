@@ -1,13 +1,11 @@
 * Porci copy bench
 * ==============================================================================
-* copy.spice   Copy error with the ramp held and with it running
+* copy.spice   Copy error with the ramp held at both ends
 * ==============================================================================
-* VRAMP is first held by a source at 0.1 V and then at 0.6 V in one transient,
-* while porci_osc stays attached with its switch off (VTH at 1.0 V), so
-* reset-switch and comparator leakage count as copy error. A second run lets
-* the ramp go with VTH at the oscillator's 0.6 V, and MK's drain current is
-* averaged over whole periods, so the reset kicks and the ramp's coupling
-* count as well. copy_error takes the worst of the three cases.
+* VRAMP is held by a source at 0.1 V and then at 0.6 V in one transient, while
+* porci_osc stays attached with its switch off (VTH at 1.0 V), so reset-switch
+* and comparator leakage count as copy error. copy_error takes the worse of
+* the two cases. The copy with the ramp running is the bench copy_run.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
@@ -52,8 +50,6 @@ set num_threads=1
 * Ramp held at 0.1 V and at 0.6 V
 * ------------------------------------------------------------------------------
 * Nothing switches while the ramp is held, so the step may grow to 20 ns.
-* Each case's figures pass to the running case's plot as variables, and the
-* error is taken as a difference here because a variable keeps six digits.
 tran 20n 17u
 meas tran iddq_low   avg i(vload) from=11u to=12u
 meas tran icopy_low  avg i(vhold) from=11u to=12u
@@ -63,70 +59,23 @@ meas tran icopy_high avg i(vhold) from=16u to=17u
 meas tran vgate_high avg v(vgate) from=16u to=17u
 let error_low  = icopy_low - iddq_low
 let error_high = icopy_high - iddq_high
-set iddq0  = $&iddq_low
-set error0 = $&error_low
-set vgate0 = $&vgate_low
-set iddq1  = $&iddq_high
-set error1 = $&error_high
-set vgate1 = $&vgate_high
-
-* ------------------------------------------------------------------------------
-* Ramp running
-* ------------------------------------------------------------------------------
-* The source is let go and VTH set to the oscillator's 0.6 V. Whole periods
-* are taken from the first OSC edge after 9 us, past start-up, to the last.
-* This run starts afresh with its step held to 1 ns. Released from the held
-* state in the same transient, it stopped with 'timestep too small' at TESTB
-* with a free step and with breakpoints every nanosecond.
-alterparam rhold = 1e12
-alterparam vth   = 0.6
-reset
-let tstop = 9e-6 + 6*1.1e-11/itarget
-tran 1n $&tstop 0 1n
-let half = v(vdd)[length(time) - 1]/2
-meas tran tfirst    when v(osc)=$&half rise=1 from=9u
-meas tran tlast     when v(osc)=$&half rise=last
-meas tran iddq_run  avg i(vload)  from=$&tfirst to=$&tlast
-meas tran icopy_run avg i(vmeter) from=$&tfirst to=$&tlast
-meas tran vgate_run avg v(vgate)  from=$&tfirst to=$&tlast
-let error_run = icopy_run - iddq_run
-
-* periods in the span, against those that Q of about 16.5 pF times VTH gives
-let high    = v(osc) gt half
-let points  = length(high)
-let last    = points - 1
-let before  = points - 2
-let rising  = (high[1,$&last] - high[0,$&before]) gt 0
-let inside  = (time gt tfirst + 1n)*(time lt tlast + 1n)
-let periods = mean(rising*inside[1,$&last])*(points - 1)
-let expect  = (tlast - tfirst)*icopy_run/(16.5e-12*0.6)
-echo running periods $&periods expected $&expect
-let valid = 1
-if periods lt 4
-  let valid = 0
-end
-if abs(periods/expect - 1) gt 0.15
-  let valid = 0
-end
 
 * ------------------------------------------------------------------------------
 * Worst case
 * ------------------------------------------------------------------------------
-let iddq_all     = vector(3)
-let error_all    = vector(3)
-let vgate_all    = vector(3)
-let iddq_all[0]  = $iddq0
-let iddq_all[1]  = $iddq1
-let iddq_all[2]  = iddq_run
-let error_all[0] = $error0
-let error_all[1] = $error1
-let error_all[2] = error_run
-let vgate_all[0] = $vgate0
-let vgate_all[1] = $vgate1
-let vgate_all[2] = vgate_run
+let iddq_all     = vector(2)
+let error_all    = vector(2)
+let vgate_all    = vector(2)
+let iddq_all[0]  = iddq_low
+let iddq_all[1]  = iddq_high
+let error_all[0] = error_low
+let error_all[1] = error_high
+let vgate_all[0] = vgate_low
+let vgate_all[1] = vgate_high
+let valid = 1
 let worst = -1
 let k = 0
-while k lt 3
+while k lt 2
   let iddq  = iddq_all[$&k]
   let error = error_all[$&k]
   let vgate = vgate_all[$&k]
@@ -147,10 +96,9 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* no figure unless the load is within 3% of iload and the oscillator ran
+* no figure unless the load is within 3% of iload
 let iddq_ua = 1e6*iddq_w
-let run_periods = periods
-print iddq_ua run_periods
+print iddq_ua
 if valid gt 0
   let err_rel     = worst
   let err_pct     = signed

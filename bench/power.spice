@@ -3,9 +3,8 @@
 * power.spice   Analog power in test mode, oscillator running
 * ==============================================================================
 * VCHARGE and VRAMP are joined through a zero-volt source so the copied
-* current can be taken out of the supply current exactly. A second copy of
-* the top, wired as porci_core but with a meter in each block's supply,
-* splits the power by block.
+* current can be taken out of the supply current exactly. The power of each
+* block is the bench power_split.
 
 .include ../netlist/porci.spice
 .include porci_load.spice
@@ -33,42 +32,6 @@ RCHOP  CHOPS CHOP 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0
-
-* ------------------------------------------------------------------------------
-* Metered copy of the top
-* ------------------------------------------------------------------------------
-* The blocks and wire loads of porci_core, each block on its own supply
-* meter. Its total must agree with the top's within 1%, or no split prints.
-.subckt porci_core_metered VDD VSS VMON TEST VTH OSC VOTA VGATE VCHARGE VRAMP CHOP
-VMHEADER VDD VDDHEADER 0
-VMOTA    VDD VDDOTA    0
-VMBIAS   VDD VDDBIAS   0
-VMOSC    VDD VDDOSC    0
-XHEADER  VDDHEADER VSS VMON VCOPY VGATE VCHARGE TEST TESTB  porci_header
-XOTA     VDDOTA    VSS VMON VCOPY VOTA IOTA TEST TESTB CHOP porci_ota
-XBIAS    VDDBIAS   VSS TEST TESTB IOTA IOSC                 porci_bias
-XOSC     VDDOSC    VSS VRAMP VTH OSC IOSC TEST TESTB        porci_osc
-CWMON    VMON    VSS  200f
-CWCOPY   VCOPY   VSS  50f
-CWOTA    VOTA    VSS  30f
-CWGATE   VGATE   VSS  30f
-CWCHARGE VCHARGE VSS  60f
-CWRAMP   VRAMP   VSS  60f
-CWTESTB  TESTB   VSS  80f
-CWIOTA   IOTA    VSS  20f
-CWIOSC   IOSC    VSS  40f
-CWOSC    OSC     VSS  30f
-CWCHOP   CHOP    VSS  30f
-.ends porci_core_metered
-
-XSPLIT  VDD2 0 VMON2 TEST VTH2 OSC2 VGATE2 VGATE2 VCHARGE2 VRAMP2 CHOP  porci_core_metered
-VDD2    VDD2 0 PWL(0 0 1u {vdd})
-VCOPY2  VCHARGE2 VRAMP2 0
-VLOAD2  VMON2 VLOAD2 0
-XLOAD2  VLOAD2 0 STEP  porci_load
-COSC2   OSC2 0 20f
-VTHS2   VTHS2 0 {vth}
-RVTH2   VTHS2 VTH2 10k
 
 .include porci_trim.inc
 
@@ -112,27 +75,5 @@ if valid gt 0
   print p_uw
 end
 
-* ------------------------------------------------------------------------------
-* Power by block
-* ------------------------------------------------------------------------------
-* The header's meter carries the monitored and copied currents as well.
-meas tran isupply2 avg i(vdd2)     from=10u to=30u
-meas tran iddq2    avg i(vload2)   from=10u to=30u
-meas tran icopy2   avg i(vcopy2)   from=10u to=30u
-meas tran iheader  avg i(v.xsplit.vmheader) from=10u to=30u
-meas tran iota     avg i(v.xsplit.vmota)    from=10u to=30u
-meas tran ibias    avg i(v.xsplit.vmbias)   from=10u to=30u
-meas tran iosc     avg i(v.xsplit.vmosc)    from=10u to=30u
-let total2 = 1e6*vsup*(-isupply2 - iddq2 - icopy2)
-print total2
-if valid gt 0
-  if abs(total2/p_uw - 1) lt 0.01
-    let p_header_uw = 1e6*vsup*(iheader - iddq2 - icopy2)
-    let p_ota_uw    = 1e6*vsup*iota
-    let p_bias_uw   = 1e6*vsup*ibias
-    let p_osc_uw    = 1e6*vsup*iosc
-    print p_header_uw p_ota_uw p_bias_uw p_osc_uw
-  end
-end
 .endc
 .end

@@ -222,6 +222,12 @@ several loads or temperatures gives its worst value at each corner.
 
 .. include:: characteristics.rst
 
+The copy bench holds VRAMP by a source at 0.1 V and at 0.6 V, with the
+oscillator attached and its switch off, and copy_error and copy_sigma take
+the worse of the two. The row copy_running takes MK's drain current over
+whole periods with the ramp running, so the reset kicks and the ramp's
+coupling count as well.
+
 The mode bench measures the monitored current in both modes on the same
 trimmed load. The bench load's current barely depends on VMON, so the
 VMON difference between the modes is given beside the current change.
@@ -362,9 +368,10 @@ The table gives the figures of the whole run.
      - 94.9
      - sum of the two
 
-The power bench also runs a copy of the analog top with a meter in each
-block's supply, and prints the split when its total agrees with the top's
-within 1%. The table gives each block's share at tt in the same run. The
+The bench power_split runs the power bench beside a copy of the analog top
+with a meter in each block's supply, and prints the split when its total
+agrees with the top's within 1%. The table gives each block's share at tt
+(``make power-split``, header and OTA extracted). The
 oscillator's share grows with the load, because the reset driver switches
 once a period.
 

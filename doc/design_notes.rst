@@ -502,7 +502,8 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    parameter and dropped them, so the run printed zeros and stopped on a
    division. The held cases now pass their figures to the running case's
    plot as variables, which keep six digits, so each case's error is taken
-   as a difference in its own plot first.
+   as a difference in its own plot first. The running case later moved to
+   a bench of its own (note 2.26), and the held cases share one plot again.
 
 2.25 Supply meters inside the metered top read nothing
    The power bench's block meters are voltage sources inside a subcircuit,
@@ -512,15 +513,18 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    1%, and it agreed exactly (power bench run, tt, 5 uA).
 
 2.26 Clean-clone CI took 52 minutes against 30
-   The last clean-clone run of ``.ci/run`` took 52.3 minutes, of which the
-   porci configuration's rows took 2268 s and its planted faults 785 s,
-   while two other ngspice runs and a low-priority mismatch run shared the
-   eight cores. The rows hold about 150 CPU minutes: 48 copy runs at about
-   2 minutes each (the running case at a 1 ns step, note 2.21), 108 chop
-   runs at 10 to 20 s each, two power runs that the metered copy doubles to
-   about 5 minutes each, and the convert and model benches. A run on an idle
-   machine was not made, and no bench was shortened further. The item is
-   open.
+   A clean-clone run of ``.ci/run`` took 52.3 minutes, of which the porci
+   configuration's rows took 2268 s and its planted faults 785 s, while two
+   other ngspice runs and a low-priority mismatch run shared the eight
+   cores. The rows held about 150 CPU minutes, most of them in 48 copy runs
+   at about 2 minutes each, whose running case at a 1 ns step took 95% of
+   each run (note 2.21), and in two power runs that the metered copy
+   doubled to about 5 minutes each. The running case is now the bench
+   copy_run with the row copy_running at every corner and load, so the 30
+   copy_sigma samples, copy_error and the copy's fault run the held cases
+   alone, 12 s a run against about 150 s (copy and copy_run bench runs, tt,
+   5 uA). The block split of the power bench moved to the bench
+   power_split, which only ``make power-split`` runs.
 
 3. Layout
 =========

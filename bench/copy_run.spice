@@ -1,0 +1,97 @@
+* Porci copy bench with the ramp running
+* ==============================================================================
+* copy_run.spice   Copy error averaged over whole ramp periods
+* ==============================================================================
+* The ramp runs free with VTH at the oscillator's 0.6 V, and MK's drain current
+* is averaged over whole periods, so the reset kicks and the ramp's coupling
+* count as copy error. The held cases are the bench copy, which the mismatch
+* samples run.
+
+.include ../netlist/porci.spice
+.include porci_load.spice
+.param lload     = 50u
+.param vth       = 0.6
+.param trim_tmax = 20n
+
+* The trim search holds VTH above VDD, so the ramp rests at the top and its
+* runs may take the held benches' 20 ns step.
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+XCORE  VDD 0 VMON TEST VTH OSC VGATE VGATE VCHARGE VRAMP CHOP  porci_core
+VMETER VCHARGE VRAMP 0
+VLOAD  VMON VLOAD 0
+XLOAD  VLOAD 0 STEP  porci_load
+COSC   OSC 0 20f
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+VDD    VDD 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {vdd})
+RTEST  TESTS TEST 100
+VCHOPS CHOPS 0 0
+RCHOP  CHOPS CHOP 100
+VTHS   VTHS 0 {vth}
+RVTH   VTHS VTH 10k
+VSTEP  STEP 0 0
+
+.include porci_trim.inc
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Ramp running
+* ------------------------------------------------------------------------------
+* Whole periods are taken from the first OSC edge after 9 us, past start-up,
+* to the last. The step is held to 1 ns. With a free step and with
+* breakpoints every nanosecond the run stopped with 'timestep too small' at
+* TESTB.
+let tstop = 9e-6 + 6*1.1e-11/itarget
+tran 1n $&tstop 0 1n
+let half = v(vdd)[length(time) - 1]/2
+meas tran tfirst    when v(osc)=$&half rise=1 from=9u
+meas tran tlast     when v(osc)=$&half rise=last
+meas tran iddq_run  avg i(vload)  from=$&tfirst to=$&tlast
+meas tran icopy_run avg i(vmeter) from=$&tfirst to=$&tlast
+meas tran vgate_run avg v(vgate)  from=$&tfirst to=$&tlast
+let error_run = icopy_run - iddq_run
+
+* periods in the span, against those that Q of about 16.5 pF times VTH gives
+let high    = v(osc) gt half
+let points  = length(high)
+let last    = points - 1
+let before  = points - 2
+let rising  = (high[1,$&last] - high[0,$&before]) gt 0
+let inside  = (time gt tfirst + 1n)*(time lt tlast + 1n)
+let periods = mean(rising*inside[1,$&last])*(points - 1)
+let expect  = (tlast - tfirst)*icopy_run/(16.5e-12*0.6)
+echo running periods $&periods expected $&expect
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* no figure unless the load is within 3% of iload and the oscillator ran
+let valid = 1
+if periods lt 4
+  let valid = 0
+end
+if abs(periods/expect - 1) gt 0.15
+  let valid = 0
+end
+if abs(iddq_run/itarget - 1) gt 0.03
+  let valid = 0
+end
+let iddq_ua     = 1e6*iddq_run
+let run_periods = periods
+print iddq_ua run_periods
+if valid gt 0
+  let err_rel = abs(error_run)/(0.01*iddq_run + 0.25e-6)
+  let err_pct = 100*error_run/iddq_run
+  let vota_v  = vgate_run
+  print err_rel err_pct vota_v
+end
+.endc
+.end
