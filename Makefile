@@ -115,7 +115,7 @@ transfer: cosim layout $(VENV)
 # ------------------------------------------------------------------------------
 # Analog power of each block at 5 and 50 uA, outside CI
 # ------------------------------------------------------------------------------
-# The power bench beside a metered copy of the top, about 5 minutes a load.
+# The power bench beside a metered copy of the top, 12 to 30 minutes a load.
 power-split: cosim layout $(VENV)
 	signoff sim signoff/porci.toml power_split --corner tt --at iload=5e-6,50e-6
 
@@ -124,7 +124,7 @@ power-split: cosim layout $(VENV)
 # ------------------------------------------------------------------------------
 # The copy and chop benches in 30 samples at 5, 20 and 50 uA at typical
 # (SAMPLES and JOBS set them), into doc/mismatch.rst and doc/plot_mismatch.png.
-# About 95 minutes on two cores, 85 of them in the copy bench.
+# 180 runs of 10 to 20 s each.
 mismatch: layout $(VENV)
 	$(PYTHON) bench/mismatch.py
 

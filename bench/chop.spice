@@ -11,9 +11,9 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload     = 50u
-.param vth       = 1.0
-.param trim_tmax = 20n
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
 
 * ------------------------------------------------------------------------------
 * Window of 64 cycles at 10 MHz
@@ -42,7 +42,7 @@ COSC   OSC 0 20f                           ; logic input on OSC
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100                      ; logic output impedance
 * The averages below need time points at the ends of their spans, so the
 * window's ends and the start of the DC span are corners of CHOP's PWL too.

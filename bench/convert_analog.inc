@@ -9,9 +9,9 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param vth  = 0.6
-.param tclk = 125n
-.param trim_tmax = 1n
+.param vth        = 0.6
+.param test_level = 1
+.param tclk       = 125n
 
 * ------------------------------------------------------------------------------
 * Analog part
@@ -26,7 +26,7 @@ COSC   OSC 0 20f
 * Sources through 100 ohm, 1 ns edges
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k

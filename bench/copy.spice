@@ -9,10 +9,10 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload     = 50u
-.param vth       = 1.0
-.param trim_tmax = 20n
-.param rhold     = 1
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
+.param rhold      = 1
 
 * The copy settles with a time constant of about 1 us at slow, so each held
 * case is measured at least 4 us after start-up or the ramp's step.
@@ -33,7 +33,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100

@@ -9,12 +9,9 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload     = 50u
-.param vth       = 0.6
-.param trim_tmax = 20n
-
-* The trim search holds VTH above VDD, so the ramp rests at the top and its
-* runs may take the held benches' 20 ns step.
+.param lload      = 50u
+.param vth        = 0.6
+.param test_level = 1
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -29,7 +26,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
@@ -45,14 +42,20 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Ramp running
 * ------------------------------------------------------------------------------
-* Whole periods are taken from the first OSC edge after 9 us, past start-up,
-* to the last. The step is held to 1 ns. With a free step and with
-* breakpoints every nanosecond the run stopped with 'timestep too small' at
-* TESTB.
-let tstop = 9e-6 + 6*1.1e-11/itarget
+* Whole periods are taken from the first OSC edge after tstart to the last.
+* The copy settles more slowly at low current, so the 5 uA run counts from
+* 9 us and the others from 7 us, 5 us past the power-up ready time at slow.
+* The step is held to 1 ns. With a free step and with breakpoints every
+* nanosecond the run stopped with 'timestep too small' at TESTB.
+let tstart = 7e-6
+if itarget lt 10e-6
+  let tstart = 9e-6
+end
+let tstop = tstart + 5*1.1e-11/itarget
+set counted = $&tstart
 tran 1n $&tstop 0 1n
 let half = v(vdd)[length(time) - 1]/2
-meas tran tfirst    when v(osc)=$&half rise=1 from=9u
+meas tran tfirst    when v(osc)=$&half rise=1 from=$counted
 meas tran tlast     when v(osc)=$&half rise=last
 meas tran iddq_run  avg i(vload)  from=$&tfirst to=$&tlast
 meas tran icopy_run avg i(vmeter) from=$&tfirst to=$&tlast

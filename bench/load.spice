@@ -10,13 +10,13 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload     = 50u
-.param vth       = 1.0
-.param trim_tmax = 20n
-.param tramp     = 1u
-.param vstart    = 0
-.param icmon     = 0
-.param tstep     = 1
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
+.param tramp      = 1u
+.param vstart     = 0
+.param icmon      = 0
+.param tstep      = 1
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -31,7 +31,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 {vstart} {tramp} {vdd})
-VTESTS TESTS 0 PWL(0 {vstart} {tramp} {vdd})
+VTESTS TESTS 0 PWL(0 {vstart} {tramp} {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
@@ -62,7 +62,7 @@ let izero   = 0
 * 1 us ramp, the trim's own window, later, and after the step
 alterparam tstep = 6u
 reset
-tran 1n 10u 0 $&tmax
+tran 1n 10u 0 20n
 meas tran itrim    avg i(vload) from=3u to=4u
 meas tran ilate    avg i(vload) from=5u to=6u
 meas tran istepped avg i(vload) from=9u to=10u
@@ -83,7 +83,7 @@ alterparam tramp  = 1n
 alterparam vstart = $&vsupply
 alterparam icmon  = $&vsupply
 reset
-tran 1n 10u 0 $&tmax
+tran 1n 10u 0 20n
 meas tran istart avg i(vload) from=9u to=10u
 let izero = istart
 

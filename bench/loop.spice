@@ -12,12 +12,12 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 50u
-.param vth   = 1.0
-.param trim_tmax = 20n
-.param acv   = 1
-.param aci   = 0
-.param chop_on = 0
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
+.param acv        = 1
+.param aci        = 0
+.param chop_on    = 0
 .param ns_vmon = 1.1  ns_vcopy = 1.1  ns_vgate = 0.6  ns_testb = 0
 .param ns_bnd  = 0.7  ns_bng   = 0.25 ns_lb    = 0.5  ns_lc    = 0.7  ns_la = 0.2
 
@@ -36,7 +36,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 DC {vdd} PWL(0 0 1u {vdd})
-VTESTS TESTS 0 DC {vdd} PWL(0 0 1u {vdd})
+VTESTS TESTS 0 DC {test_level*vdd} PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 DC {chop_on*vdd} PWL(0 0 1u {chop_on*vdd})
 RCHOP  CHOPS CHOP 100

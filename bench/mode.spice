@@ -9,9 +9,9 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 50u
-.param vth   = 1.0
-.param trim_tmax = 20n
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -26,7 +26,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 10u 0 10.001u {vdd})
+VTESTS TESTS 0 PWL(0 0 10u 0 10.001u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100

@@ -6,8 +6,8 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param vth       = 0.6
-.param trim_tmax = 1n
+.param vth        = 0.6
+.param test_level = 1
 
 * ------------------------------------------------------------------------------
 * Analog chain and load
@@ -26,7 +26,7 @@ XLOADN OSCB   OSC     0   0   sg13_lv_nmos w=0.55u l=0.13u ng=1
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100

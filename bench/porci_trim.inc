@@ -8,29 +8,26 @@
 * search that cannot reach iload prints the current at both ends of the length
 * range. The bench's own run then measures IDDQ again and prints no figure when
 * it is more than 3% from iload.
-* VTH is raised 50 mV above VDD for the search, so the oscillator stays idle
-* and the ramp rests at the top. The solver stopped with 'timestep too small'
-* at comparator edges in repeated runs of one process, and the load current
-* does not depend on the ramp. A fixed 1.5 V, far above the 1.08 V supply,
-* crowded the time points after the supply ramp at slow and cost 30% of a
-* copy run.
-* The bench defines lload, vth and trim_tmax, and gets its own vth back
-* afterwards. trim_tmax is 1 ns where the ramp is free and 20 ns where a
-* source holds it.
+* The search runs in off mode, with TEST held low through the bench's
+* test_level, since the header gives the load the same drop in both modes
+* (mode_change). In test mode at slow the one-shot re-fired while the supply
+* passed 0.7 to 1.0 V and the comparator was not yet biased, which crowded
+* 7,000 time points into each pass, and a 0.1 us supply ramp stopped with
+* 'timestep too small' at TESTB. In off mode nothing switches once the supply
+* is up, so every pass takes a 20 ns step limit. A 1 ns limit made the trim
+* 450 of the convert bench's 960 s at slow, 50 uA.
 
 .csparam itarget = {iload}
-.csparam vthcs   = {vth}
-.csparam tmax    = {trim_tmax}
-.csparam vsearch = {vdd + 0.05}
+.csparam levelcs = {test_level}
 
 .control
 set num_threads=1
 
-* A .csparam is evaluated again at every reset, so the bench's threshold is
+* A .csparam is evaluated again at every reset, so the bench's TEST level is
 * copied into the const plot before the first alterparam and restored from it.
 setplot const
-let vthrun = vthcs
-alterparam vth = $&vsearch
+let levelrun = levelcs
+alterparam test_level = 0
 
 * Lengths of a drawable rhigh fixture, from just above the kit's 0.96 um
 * minimum. Beyond 200 um the start-up device can hold the reference at a few
@@ -61,7 +58,7 @@ let lbest = ltrim
 while pass lt 10
   alterparam lload = $&ltrim
   reset
-  tran 1n 4u 0 $&tmax
+  tran 1n 4u 0 20n
   meas tran iddq avg i(vload) from=3u to=4u
   let ratio = iddq/itarget
   echo trim pass $&pass lload $&ltrim ratio $&ratio
@@ -135,12 +132,12 @@ end
 if ebest ge 0.01
   alterparam lload = $&lshort
   reset
-  tran 1n 4u 0 $&tmax
+  tran 1n 4u 0 20n
   meas tran ishort avg i(vload) from=3u to=4u
   let ishort_ua  = 1e6*ishort
   alterparam lload = $&llong
   reset
-  tran 1n 4u 0 $&tmax
+  tran 1n 4u 0 20n
   meas tran ilong avg i(vload) from=3u to=4u
   let ilong_ua   = 1e6*ilong
   let itarget_ua = 1e6*itarget
@@ -150,6 +147,6 @@ if ebest ge 0.01
 end
 
 alterparam lload = $&lbest
-alterparam vth = $&vthrun
+alterparam test_level = $&levelrun
 reset
 .endc

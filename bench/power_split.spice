@@ -8,9 +8,9 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 50u
-.param vth   = 0.6
-.param trim_tmax = 1n
+.param lload      = 50u
+.param vth        = 0.6
+.param test_level = 1
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -25,7 +25,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100

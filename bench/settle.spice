@@ -8,10 +8,10 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 50u
-.param vth   = 1.0
-.param trim_tmax = 20n
-.param iload = 20u
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
+.param iload      = 20u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -26,7 +26,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 1u {vdd})
-VTESTS TESTS 0 PWL(0 0 1u {vdd})
+VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
@@ -40,7 +40,7 @@ RSTEP  STEPS STEP 100
 .control
 set num_threads=1
 save i(vhold) i(vload)
-tran 2n 60u
+tran 2n 60u 0 10n
 meas tran iddq   avg i(vload) from=18u to=20u
 meas tran istep  avg i(vload) from=38u to=40u
 let iddq_ua  = 1e6*iddq

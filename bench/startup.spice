@@ -10,13 +10,13 @@
 
 .include ../netlist/porci.spice
 .include porci_load.spice
-.param lload = 50u
-.param vth   = 1.0
-.param trim_tmax = 20n
-.param iload = 20u
-.param tramp = 1u
-.param toff  = 30u
-.param ton   = 50u
+.param lload      = 50u
+.param vth        = 1.0
+.param test_level = 1
+.param iload      = 20u
+.param tramp      = 1u
+.param toff       = 30u
+.param ton        = 50u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -31,7 +31,7 @@ COSC   OSC 0 20f
 * Sources
 * ------------------------------------------------------------------------------
 VDD    VDD 0 PWL(0 0 {tramp} {vdd})
-VTESTS TESTS 0 PWL(0 0 {tramp} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
+VTESTS TESTS 0 PWL(0 0 {tramp} {test_level*vdd} {toff} {test_level*vdd} {toff+1n} 0 {ton} 0 {ton+1n} {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
@@ -47,7 +47,7 @@ set filetype=binary
 
 * 1 us ramp, then test mode left and entered again
 save i(vhold) i(vload) v(vdd) v(test)
-tran 2n 70u
+tran 2n 70u 0 10n
 meas tran iddq avg i(vload) from=25u to=30u
 let iddq_ua = 1e6*iddq
 print iddq_ua
