@@ -51,7 +51,7 @@ let tstart = 7e-6
 if itarget lt 10e-6
   let tstart = 9e-6
 end
-let tstop = tstart + 5*1.1e-11/itarget
+let tstop = tstart + 6*1.1e-11/itarget
 set counted = $&tstart
 tran 1n $&tstop 0 1n
 let half = v(vdd)[length(time) - 1]/2

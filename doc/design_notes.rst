@@ -535,19 +535,23 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    where at slow the one-shot re-fired while the supply passed 0.7 to 1.0 V
    and the comparator was not yet biased, which crowded about 7,000 time
    points into each pass (63 s of a 188 s copy run at slow, 5 uA). The
+   reset switch's gate stayed high meanwhile, so VRAMP was held and OSC
+   gave no edge. The
    convert, model and power benches also gave the trim a 1 ns step limit,
    450 of 963 s in the convert run at slow, 50 uA. The trim now runs in off
    mode with a 20 ns limit, since the header gives the load the same drop in
-   both modes. It found the same length to six digits at slow (5.30743 um at
+   both modes. It found the same length to six digits at slow (53.0743 um at
    5 uA). A 0.1 us supply ramp in test mode was tried first and stopped with
    'timestep too small' at TESTB in two of ten passes at slow, 50 uA. The
    copy_run bench counts from 7 us at 20 and 50 uA, 5 us past the power-up
-   ready time at slow, and over four whole periods, and the start-up and
-   settle benches take a 10 ns step limit. Run alone at slow, a copy run
+   ready time at slow, and the start-up and settle benches take a 10 ns step
+   limit. A span of five estimated periods gave four whole periods, and at
+   tt, 5 uA the count read just under four, so the run printed no figure.
+   The span is six estimated periods again. Run alone at slow, a copy run
    took 60 s against 250 s, a copy_run run 60 s against 300 s and the
-   convert run at 50 uA 271 s against 963 s. The settling time and the
-   ready time read the same to three digits (2.389 and 3.35 us, settle and
-   startup bench runs at slow, 20 uA).
+   convert run at 50 uA 271 s against 963 s. The settling time and the ready
+   time read the same to three digits (2.389 and 3.35 us, settle and startup
+   bench runs at slow, 20 uA).
 
 3. Layout
 =========
