@@ -708,7 +708,5 @@ The items below are known and not closed.
 * doc/transfer.rst, the transfer plot and doc/crossings.rst come from the
   unchopped design. ``make transfer`` and ``make crossings`` were not run
   again for the chopped OTA.
-* The clean-clone CI run took 52 minutes against the 30 minutes aimed at,
-  on a shared machine (design notes 2.26).
 * The bias and the oscillator are not drawn, and are simulated from their
   schematics with estimated wire loads.

@@ -551,7 +551,9 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    took 60 s against 250 s, a copy_run run 60 s against 300 s and the
    convert run at 50 uA 271 s against 963 s. The settling time and the ready
    time read the same to three digits (2.389 and 3.35 us, settle and startup
-   bench runs at slow, 20 uA).
+   bench runs at slow, 20 uA). The next clean-clone run took 1320 s, with
+   the porci rows at 925 s and its faults at 340 s, while a low-priority
+   drawing run shared the cores.
 
 3. Layout
 =========

@@ -62,7 +62,7 @@ circuit, which converts chopped.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| copy_error, copy error over (1% + 0.25 uA), CHOP low | at most 1 | 0.141 | fast, 5 uA | met |
+| copy_error, copy error over (1% + 0.25 uA), ramp held at 0.1 and 0.6 V, CHOP low | at most 1 | 0.141 | fast, 5 uA | met |
 | copy_sigma, copy error sigma at 20 uA, 30 samples, CHOP low | at most 2% | 1.09% | tt | met |
 | mode_change, monitored current change between modes | at most 0.5% | 0.0004% | fast, 5 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
@@ -84,12 +84,13 @@ circuit, which converts chopped.
 | settling_stretch | at most 2 us | 2.39 us | slow | missed (stretch) |
 | monitor_power_uw goal, power plus logic_power | at most 100 uW | 94.9 uW | tt | met |
 
-The project holds four rows of its own in the same run, with limits of its
+The project holds five rows of its own in the same run, with limits of its
 own choosing.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | off_current, supply current in off mode over the load's | at most 3 uA | 1.74 uA | fast | met |
+| copy_running, copy error with the ramp running over whole periods, CHOP low | at most 1 | 0.130 | fast, 5 uA | met |
 | chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.117 | fast, 20 uA | met |
 | chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.339 | tt, 50 uA | met |
 | chop_sigma, chopped copy error sigma at 20 uA, 30 samples | at most 0.5% | 0.27% | tt | met |
@@ -147,10 +148,13 @@ make test
 | `make transfer` | 0 to 60 uA through the model at each corner's fit, both windows and five clocks, outside CI, into doc/transfer.rst |
 | `make noise` | the code repeatability estimate from .noise, outside CI, into doc/noise.rst |
 | `make mismatch` | the plain and the chopped copy error in 30 mismatch samples at 5, 20 and 50 uA, outside CI, into doc/mismatch.rst |
+| `make power-split` | the analog power of each block at 5 and 50 uA, outside CI |
 | `make plots` | the datasheet plots and doc/characteristics.rst from the last whole run and `make transfer` |
 | `make layout-plots` | the layout pictures in doc/ |
 
-Only a run whose last line is SIGNOFF PASS is signed off.
+Only a run whose last line is SIGNOFF PASS is signed off. The last
+clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
+22 minutes (design notes 2.27).
 
 ## 4. Conversion
 
