@@ -66,18 +66,14 @@ meas tran t_osc when band_osc=0.01 cross=last
 * ------------------------------------------------------------------------------
 * No figure unless the reference has started, both windows agree within
 * 0.1% and both crossings fall after EN rises.
-let iota_ua = 1e6*iota_end
-let iosc_ua = 1e6*iosc_end
-let idd_ua  = -1e6*isupply
-let ioff_na = -1e9*isupply_off
 let drift_ota = abs(iota_a/iota_b - 1)
 let drift_osc = abs(iosc_a/iosc_b - 1)
-print iota_ua iosc_ua idd_ua ioff_na vng drift_ota drift_osc t_ota t_osc
+print drift_ota drift_osc t_ota t_osc
 let good = 1
-if iota_ua lt 0.2
+if iota_end lt 2e-7
   let good = 0
 end
-if iosc_ua lt 0.2
+if iosc_end lt 2e-7
   let good = 0
 end
 if drift_ota gt 1e-3
@@ -98,6 +94,10 @@ if good = 1
     let t_last = t_osc
   end
   let t_start_us = 1e6*(t_last - ten_s)
+  let iota_ua    = 1e6*iota_end
+  let iosc_ua    = 1e6*iosc_end
+  let idd_ua     = -1e6*isupply
+  let ioff_na    = -1e9*isupply_off
   print iota_ua iosc_ua idd_ua ioff_na t_start_us
 end
 .endc
