@@ -9,7 +9,7 @@ COSIM_DIR  := build/cosim
 COSIM_VVP  := $(COSIM_DIR)/porci_conv_cosim.vvp
 RTL        := rtl/porci_conv_cosim.sv rtl/porci_conv.sv rtl/porci_clock_gate.sv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN      := porci_header porci_ota
+DRAWN      := porci_header porci_ota porci_osc
 LAYOUT     := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: venv cosim layout layout-plots rules convert logic flow crossings load-sweep noise transfer mismatch power-split plots test pytest signoff clean
