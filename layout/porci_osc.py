@@ -150,6 +150,7 @@ PORTS       = ["VDD", "VSS", "VTH", "OSC", "IBIAS", "EN", "ENB"]
 LEFT_PORTS  = ("VSS", "VTH", "IBIAS")
 SWITCH_NETS = ("GATE", "MID", "VSS", "DRIVE", "DELAY")
 FAST_NETS   = ("SET", "X", "QB", "CLEAR", "Q", "NN")
+PROBED      = ("XA", "XB")
 
 
 def stack(d, x, y, rows):
@@ -410,6 +411,13 @@ def draw(gds, png):
         d.via(3, x, y)
         d.via(3, right[net], y)
         d.box("metal4", x, y - 0.15, right[net], y + 0.15)
+
+    # Labels name the inner nets that the benches probe, which a layout that
+    # fails LVS keeps only so
+    d.top.shapes(d.index["metal2"]).insert(pya.DText("GATE", pya.DTrans(pya.DVector(right["GATE"], gate_y))))
+    for net in PROBED:
+        track = next(track for row in comparator for track in row.tracks if track.net == net and track.xs)
+        d.top.shapes(d.index["metal2"]).insert(pya.DText(net, pya.DTrans(pya.DVector(track.xs[0], track.y))))
 
     # tracks as tall as the via pads on them, so two pads close on one track
     # leave no notch
