@@ -581,6 +581,53 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    mirror and second stage were split into 1u/25u half units, so that the
    mirror sits in common centroid over two rows.
 
+3.3 Bias pull-up beyond the latch-up distance
+   The 40 um long start-up pull-up XMSP put its middle about 21 um from
+   the ties at its row's ends (LU.a). An n+ well tie now sits under its
+   middle, with the well grown round it. The lone Metal2 and Metal3 pads of
+   the resistor's stacked vias were under the minimum area until they took
+   the 0.40 um stack pads.
+
+3.4 Drawn bias reads 1.7% low and starts later
+   The extracted IOTA is 2.053 uA against 2.088 uA at tt, since the ten
+   rppd segments carry ten pairs of head contacts against one in the
+   schematic, with the same 170 um of body. The start-up after EN rises
+   grew from 0.41 to 0.61 us at slow with 47 fF of wiring on ND and 38 fF
+   on NG (bias bench, schematic and extracted). Both stay inside the
+   block's rows, and the macro's start-up at slow went from 3.35 to
+   3.55 us (startup bench with the bias extracted).
+
+3.5 Narrow oscillator devices left open
+   The kit's PCells for devices under 0.3 um wide (XMN4, XMPU) start their
+   Metal1 20 nm above the Activ edge, so risers that stopped at the edge
+   were open and LVS lost SET and MID. The risers now reach 0.15 um into
+   the strip. Via pads of 0.31 um on 0.30 um tracks left Metal2 notches
+   where two pads stood closer than 0.52 um, so the tracks are drawn as
+   tall as the pads, and centred via arrays are snapped to the 5 nm grid.
+
+3.6 Oscillator wiring tripled the dead time
+   The first drawing of the oscillator read a dead time of 11.95 ns and a
+   nonlinearity of 1.004% at tt, against 3.30 ns and 0.295% on the
+   schematic (osc bench, extracted). The generic row router sent every net
+   to columns at the rows' ends, which put 61 fF on SET and 50 fF on Q and
+   QB. On the schematic at 50 uA, 10 fF adds 0.60 ns on SET, 0.53 ns on X,
+   0.25 ns on CLEAR and 0.20 ns on QB. The second stage, set inverter and
+   latch moved into two tight rows next to the timer, each net's column
+   stands where its tracks are used, and nets that swing opposite ways at
+   the decision are no longer neighbours (Q to QB coupling from 6.5 to
+   2.5 fF). The dead time then read 4.93, 6.78 and 5.46 ns at tt, slow and
+   fast, against the block's own limit of 5.0 ns, with the nonlinearity at
+   0.44, 0.53 and 0.42% (osc bench, extracted).
+
+3.7 Ramp unit left open made the circuit singular
+   The first layout fault left one ramp unit unconnected. Its floating plate
+   made the DC matrix singular, so at fast the osc bench's operating point
+   failed and printed nothing, and at tt and slow the charge stayed inside
+   the row's band. The fault now straps the pair's first VRAMP unit's
+   source to VSS, which the charge row catches at every corner. Under a
+   fault LVS maps no schematic names, so GATE, XA and XB carry Metal2 text
+   labels for the bench's probes.
+
 4. Logic and flow
 =================
 

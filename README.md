@@ -33,17 +33,18 @@ capacitor of the oscillator.
                                     └──► comparator (VTH) ──► OSC ──► porci_conv ──► code[9:0], flag, done
 ```
 
-The table lists the blocks. The header and the OTA are drawn from the kit's
+The table lists the blocks. All four analog blocks are drawn from the kit's
 PCells by the scripts named, and every bench simulates them extracted
-(capacitance only). The bias and the oscillator are simulated from their
-schematics with estimated wire loads.
+(capacitance only). The wiring between the blocks is still schematic, since
+the analog top netlist/porci.spice joins them with estimated wire loads
+until the top is drawn.
 
 | Block | File | Contents | Layout |
 |---|---|---|---|
 | porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter | layout/porci_header.py, 494 um2 |
 | porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor, input and mirror chopper switches | layout/porci_ota.py, 36,783 um2 |
-| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable | schematic |
-| porci_osc | netlist/porci_osc.spice | 16 pF ramp, two-stage comparator, one-shot, stacked reset switch | schematic |
+| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable | layout/porci_bias.py, 3,473 um2 |
+| porci_osc | netlist/porci_osc.spice | 16 pF ramp, two-stage comparator, one-shot, stacked reset switch | layout/porci_osc.py, 33,176 um2 |
 | porci | netlist/porci.spice | analog top with estimated wire loads between blocks | schematic |
 | porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag, done and the chop sequence | RTL |
 
