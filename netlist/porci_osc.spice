@@ -53,7 +53,7 @@ XMXON  X     EN    VDD   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ parks X high w
 
 * The set inverter reads X in its slow region. L of 0.2 um lowers Vt, which gives
 * it more current at its threshold when cold and took 0.3 ns off the slow dead time.
-XMP4   SET   X     VDD   VDD sg13_lv_pmos w=1u   l=0.2u  ng=1   $ strong, trips early on falling X
+XMP4   SET   X     VDD   VDD sg13_lv_pmos w=2u   l=0.2u  ng=1   $ strong, trips early on falling X, drives SET's wiring
 XMN4   SET   X     VSS   VSS sg13_lv_nmos w=0.2u l=0.2u  ng=1   $ weak, light load on X
 
 * ------------------------------------------------------------------------------
@@ -61,14 +61,14 @@ XMN4   SET   X     VSS   VSS sg13_lv_nmos w=0.2u l=0.2u  ng=1   $ weak, light lo
 * ------------------------------------------------------------------------------
 
 * Reset-dominant NOR latch: SET starts the pulse, CLEAR ends it after the RC delay
-XMP5A  Q5    CLEAR VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ NOR Q, series pair
-XMP5B  Q     QB    Q5    VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ NOR Q, series pair
-XMN5A  Q     CLEAR VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ NOR Q
-XMN5B  Q     QB    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ NOR Q
-XMP6A  Q6    SET   VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ NOR QB, series pair
-XMP6B  QB    Q     Q6    VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ NOR QB, series pair
-XMN6A  QB    SET   VSS   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   $ NOR QB, light load on SET
-XMN6B  QB    Q     VSS   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   $ NOR QB
+XMP5A  Q5    CLEAR VDD   VDD sg13_lv_pmos w=2u   l=0.13u ng=1   $ NOR Q, series pair
+XMP5B  Q     QB    Q5    VDD sg13_lv_pmos w=2u   l=0.13u ng=1   $ NOR Q, series pair
+XMN5A  Q     CLEAR VSS   VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ NOR Q
+XMN5B  Q     QB    VSS   VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ NOR Q
+XMP6A  Q6    SET   VDD   VDD sg13_lv_pmos w=2u   l=0.13u ng=1   $ NOR QB, series pair
+XMP6B  QB    Q     Q6    VDD sg13_lv_pmos w=2u   l=0.13u ng=1   $ NOR QB, series pair
+XMN6A  QB    SET   VSS   VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   $ NOR QB, light load on SET
+XMN6B  QB    Q     VSS   VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   $ NOR QB
 
 * ------------------------------------------------------------------------------
 * Pulse timer
@@ -83,10 +83,10 @@ XMN8   DRIVE Q     VSS   VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ few 100 ohm, s
 XRT    DRIVE DELAY VSS   rppd w=0.5u l=18u b=0                  $ about 10 kohm
 XMCT   VSS   DELAY VSS   VSS sg13_lv_nmos w=4u   l=2u    ng=1   $ about 100 fF, inverted above Vt
 
-XMP9A  CLEAR DELAY VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ NAND, clear when DELAY low
-XMP9B  CLEAR EN    VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   $ NAND, clear held when off
-XMN9A  CLEAR DELAY N9    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   $ NAND series pair
-XMN9B  N9    EN    VSS   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   $ NAND series pair
+XMP9A  CLEAR DELAY VDD   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   $ NAND, clear when DELAY low
+XMP9B  CLEAR EN    VDD   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   $ NAND, clear held when off
+XMN9A  CLEAR DELAY N9    VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   $ NAND series pair
+XMN9B  N9    EN    VSS   VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   $ NAND series pair
 
 * ------------------------------------------------------------------------------
 * Reset switch and driver
