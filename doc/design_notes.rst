@@ -619,6 +619,18 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    fast, against the block's own limit of 5.0 ns, with the nonlinearity at
    0.44, 0.53 and 0.42% (osc bench, extracted).
 
+3.8 Latch drivers doubled for the oscillator's wiring
+   As a third attempt at the dead time, the set inverter's PMOS XMP4, both
+   NOR gates of the one-shot latch and the clear gate went to twice their
+   width, so that each drives its 5 to 13 fF of wiring rather than the next
+   gate alone. The dead time fell from 4.93, 6.78 and 5.46 ns to 4.61, 6.16
+   and 5.32 ns at tt, slow and fast, and the nonlinearity from 0.53 to
+   0.47% at slow, with the supply current at 50 uA unchanged within 0.1 uA
+   (osc bench, extracted). The block's own 5.0 ns limit is still missed at
+   slow and fast. X, the comparator's second-stage output, carries the
+   largest share, and its current is held by the power goal, so the row
+   stays open with its figure.
+
 3.7 Ramp unit left open made the circuit singular
    The first layout fault left one ramp unit unconnected. Its floating plate
    made the DC matrix singular, so at fast the osc bench's operating point
