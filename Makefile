@@ -135,10 +135,16 @@ mismatch: layout $(VENV)
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# The configurations run side by side, each into its own log, which are
+# printed in turn once all have ended, so that the drawn oscillator's long
+# DRC and osc runs overlap porci's.
 signoff: cosim layout $(VENV)
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

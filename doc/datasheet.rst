@@ -214,10 +214,10 @@ capacitors).
 =============================
 
 The table gives every row of the specification at the three corners, from
-the whole run ``signoff run signoff/porci.toml``. In that run the header and
-the OTA are simulated from their extracted layouts (capacitance only) and
-the bias and the oscillator from their schematics with estimated wire
-loads, the logic in Icarus and through the OpenROAD flow. A row that names
+the whole run ``signoff run signoff/porci.toml``. In that run the four
+analog blocks are simulated from their extracted layouts (capacitance only),
+joined by the estimated wire loads of the analog top, and the logic runs in
+Icarus and through the OpenROAD flow. A row that names
 several loads or temperatures gives its worst value at each corner.
 
 .. include:: characteristics.rst
@@ -254,9 +254,9 @@ The copy settles after a 20% load step at the slow corner as plotted below
 
 The oscillator period is T = Q / Icopy + td, where Q is the charge per
 period on the ramp and td the dead time of the comparator and the reset
-pulse. The nominal transfer is f = I / (Q + I td) with Q = 9.768 pC and
-td = 3.140 ns, which the model bench fitted at tt (``make transfer`` and the
-whole run, header and OTA extracted). A conversion counts f over a window of
+pulse. The nominal transfer is f = I / (Q + I td) with Q = 9.799 pC and
+td = 4.378 ns, which the model bench fitted at tt (``make transfer``, the
+four analog blocks extracted). A conversion counts f over a window of
 64 or 1024 clk cycles, so the code is window I / (Q + I td). The table gives
 the nominal codes at 8 MHz.
 
@@ -270,11 +270,11 @@ the nominal codes at 8 MHz.
      - 4.1
      - 65
    * - 20
-     - 16.3
-     - 260
+     - 16.2
+     - 259
    * - 50
-     - 40.3
-     - 645
+     - 39.9
+     - 639
 
 The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA
 stays below the 1023 saturation at every corner. Clocks down to 1 MHz may
@@ -587,18 +587,33 @@ fits at slow and fast of the earlier, unchopped design, which agreed within
 10. Drawn blocks
 ================
 
-The header and the OTA are drawn by KLayout scripts from the kit's PCells
+The four analog blocks are drawn by KLayout scripts from the kit's PCells
 (``make layout``). Each passes the kit's DRC and signoff's LVS in its own
-configuration, and every bench of the whole run simulates it extracted. The
-header holds MS and MC as four 2.5u/1u units each in one common-centroid row
-(ABBABAAB) between two dummies, MB beside them, and MK in its own well on
-VCOPY. The OTA holds its input pair in two rows that mirror each other, the
-mirror in half units over two rows, the fold cascodes and fold resistors
-interleaved, the nulling resistor and the Miller capacitor. Each chopper
-switch set fills a row drawn mirror-symmetric about its centre, so the two
-states see the same wiring.
+configuration, and every bench of the whole run simulates it extracted
+(capacitance only). The wiring between the blocks is still schematic, with
+the estimated wire loads of netlist/porci.spice.
 
-The table gives each drawn block's own row in the whole run.
+The header holds MS and MC as four 2.5u/1u units each in one
+common-centroid row (ABBABAAB) between two dummies, MB beside them, and MK
+in its own well on VCOPY. The OTA holds its input pair in two rows that
+mirror each other, the mirror in half units over two rows, the fold
+cascodes and fold resistors interleaved, the nulling resistor and the
+Miller capacitor. Each chopper switch set fills a row drawn
+mirror-symmetric about its centre, so the two states see the same wiring.
+
+The bias holds the unit diode at the centre of a five by five array with
+the eight multiplier units round it and a ring of dummies, the PMOS mirror
+and its four outputs in one row symmetric about the diode pair, and the
+170 um rppd resistor in ten segments beside the array. The oscillator holds
+the eight 2 pF ramp units as one four by two array on a shared bottom
+plate, with VRAMP as a wide bus along its lower edge that no logic wire
+crosses, the threshold and tail capacitors beside it, the comparator pair
+BAAB between dummies, and the stacked reset switch with wide straps. The
+second stage, set inverter and one-shot latch share two tight rows next to
+the timer, since their wiring sets the dead time (design notes 3.6).
+
+The table gives each drawn block's own rows, from its configuration's run
+in the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -618,10 +633,34 @@ The table gives each drawn block's own row in the whole run.
      - ota_gain, open-loop DC gain with MK's gate as load
      - at least 72 dB
      - 78.1 dB, fast
+   * - porci_bias
+     - 3,473
+     - bias_current, IOTA into the OTA's bias diodes
+     - 1.2 to 3.7 uA
+     - BIAS_CURRENT_WORST
+   * - porci_bias
+     -
+     - bias_start, start-up after EN rises
+     - at most 2 us
+     - BIAS_START_WORST
+   * - porci_osc
+     - 33,176
+     - osc_dead_time, dead time of the transfer fit
+     - at most 5.0 ns
+     - OSC_DEAD_WORST (missed)
+   * - porci_osc
+     -
+     - osc_charge, ramp charge of the transfer fit
+     - 8.2 to 11.3 pC
+     - OSC_CHARGE_WORST
 
 .. image:: porci_header_layout.png
 
 .. image:: porci_ota_layout.png
+
+.. image:: porci_bias_layout.png
+
+.. image:: porci_osc_layout.png
 
 The conversion logic goes through the stock OpenROAD flow scripts on the
 IHP SG13G2 standard cells (``make flow``), with the slow and fast Liberty
@@ -697,9 +736,6 @@ The items below are known and not closed.
 * The stretch row settling_stretch is missed, with 2.39 us at slow against
   2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's
   margin with the drawn wiring (design notes 3.2).
-* The osc bench's dead time is 4.51 ns at slow and at most 4.59 ns at the
-  crossings, against the plan's 4.5 ns budget. The nonlinearity that the
-  budget serves is 0.35% against the 1% limit (design notes 1.7).
 * The off-mode current at fast (1.74 uA) is held by its row, but the
   devices that draw it were not traced.
 * The leakage of the open chopper switches into X was not measured on its
@@ -708,5 +744,8 @@ The items below are known and not closed.
 * doc/transfer.rst, the transfer plot and doc/crossings.rst come from the
   unchopped design. ``make transfer`` and ``make crossings`` were not run
   again for the chopped OTA.
-* The bias and the oscillator are not drawn, and are simulated from their
-  schematics with estimated wire loads.
+* The oscillator's own row osc_dead_time is missed after three recorded
+  attempts, with OSC_DEAD_TEXT against 5.0 ns (design notes 3.6 and 3.8).
+  The nonlinearity that the dead time serves is met.
+* The wiring between the blocks is schematic, with estimated wire loads,
+  until the analog top is drawn.

@@ -6,15 +6,15 @@
 # Oscillator transfer f = I / (Q + I td)
 # ------------------------------------------------------------------------------
 # Q and td that the model bench fitted at tt and at fast in the runs of
-# 'make transfer' (header and OTA extracted, bias and oscillator from the
-# schematic, the ramp with the analog top's wire load). The typical pair is
+# 'make transfer' (the four analog blocks extracted, the ramp with the analog
+# top's wire load). The typical pair is
 # the datasheet's nominal transfer, which function_tt compares with. The fast
 # pair has the smallest Q and gives the highest frequency, for the logic
 # bench's clock-range cases.
-NOMINAL_CHARGE    = 9.768e-12
-NOMINAL_DEAD_TIME = 3.140e-9
-FAST_CHARGE       = 8.700e-12
-FAST_DEAD_TIME    = 3.235e-9
+NOMINAL_CHARGE    = 9.799e-12
+NOMINAL_DEAD_TIME = 4.378e-9
+FAST_CHARGE       = 8.709e-12
+FAST_DEAD_TIME    = 4.313e-9
 
 # ------------------------------------------------------------------------------
 # Conversion

@@ -38,8 +38,8 @@ def test_expected_code_follows_the_fit():
     # Slow has the largest Q and td, so it reads lowest
     codes = [fit.code(WINDOW, 50e-6) for fit in (SLOW, TT, FAST)]
     assert codes == sorted(codes)
-    # 64 cycles at 8 MHz, 50 uA against 9.768 pC and 3.140 ns
-    assert codes[1] == pytest.approx(40.30, abs=0.01)
+    # 64 cycles at 8 MHz, 50 uA against 9.799 pC and 4.378 ns
+    assert codes[1] == pytest.approx(39.93, abs=0.01)
     assert nominal_code(WINDOW, 50e-6) == pytest.approx(codes[1], rel=1e-12)
 
 

@@ -159,10 +159,11 @@ clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
 
 ## 4. Conversion
 
-The nominal transfer is f = I / (Q + I td), with Q = 9.77 pC and
-td = 3.14 ns from the model bench's fit at typical, so the 64-cycle window at
-8 MHz reads about 4.1, 16.3 and 40.3 at 5, 20 and 50 uA, and the 1024-cycle
-window about 65, 260 and 645. The convert bench fits the model at its own
+The nominal transfer is f = I / (Q + I td), with Q = 9.80 pC and
+td = 4.38 ns from the model bench's fit at typical with the four blocks
+extracted (`make transfer`), so the 64-cycle window at 8 MHz reads about
+4.1, 16.2 and 39.9 at 5, 20 and 50 uA, and the 1024-cycle window about 65,
+259 and 639. The convert bench fits the model at its own
 corner and expects the code of that fit. It releases rst_n 5 us after TEST
 rises and raises start one clk cycle later. A rising edge of start, sampled
 on clk while idle, begins one conversion. Start is ignored while busy, a
