@@ -111,9 +111,9 @@ def write(results):
         "============",
         "",
         "Each block's shortest bench was run once by ``make crossings``, with the",
-        "header and OTA extracted and the bias and oscillator from the schematic,",
-        "at the slow corner and at three crossings that the specification's",
-        "ranges allow. The crossings are these.",
+        "four analog blocks extracted and joined by estimated wire loads, at the",
+        "slow corner and at three crossings that the specification's ranges",
+        "allow. The crossings are these.",
         "",
     ] + table_head(["Corner", "Process, supply, temperature, passives"])
     for corner in CORNERS:

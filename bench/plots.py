@@ -3,7 +3,7 @@
 # ==============================================================================
 # Reads the run folders that 'signoff run signoff/porci.toml' leaves under
 # build/signoff/porci/spec (osc, copy, settle and startup benches, with the
-# header and OTA extracted) and the table that 'make transfer' leaves in
+# four analog blocks extracted) and the table that 'make transfer' leaves in
 # build/transfer/transfer.csv. Writes the PNG files named in PLOTS to doc/.
 
 import csv
@@ -71,7 +71,7 @@ def oscillator():
         axis.plot(1e6 * np.array(OSC_RAMP), freqs, "o-", label=corner)
     axis.set_xlabel("Ramp current (uA)")
     axis.set_ylabel("OSC frequency (MHz)")
-    axis.set_title("Oscillator transfer, schematic")
+    axis.set_title("Oscillator transfer, extracted")
     axis.legend()
     save(fig, "plot_osc_transfer.png")
 
@@ -90,7 +90,7 @@ def copy_error():
         axis.plot(loads, errors, "o-", label=corner)
     axis.set_xlabel("IDDQ (uA)")
     axis.set_ylabel("Icopy - IDDQ (uA)")
-    axis.set_title("Copy error, header and OTA extracted")
+    axis.set_title("Copy error, four blocks extracted")
     axis.legend()
     save(fig, "plot_copy_error.png")
 

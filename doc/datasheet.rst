@@ -360,18 +360,19 @@ The table gives the figures of the whole run.
      - Source
    * - Analog, tt, 50 uA
      - 57.9
-     - power bench, header and OTA extracted
-   * - Logic, 8 MHz, OSC at 5.04 MHz
-     - 37.0
+     - power bench, four blocks extracted
+   * - Logic, 8 MHz, OSC at 4.99 MHz
+     - 36.9
      - flow bench, routed layout with extracted parasitics
    * - Monitor (goal monitor_power_uw, at most 100)
-     - 94.9
+     - 94.8
      - sum of the two
 
 The bench power_split runs the power bench beside a copy of the analog top
 with a meter in each block's supply, and prints the split when its total
 agrees with the top's within 1%. The table gives each block's share at tt
-(``make power-split``, header and OTA extracted). The
+(``make power-split``, header and OTA extracted, bias and oscillator from
+their schematics before they were drawn, not run again since). The
 oscillator's share grows with the load, because the reset driver switches
 once a period.
 
@@ -403,7 +404,7 @@ gated clock's rate, so the logic's figure reads high (design notes 4.5 and
 4.8). The figure above is the stock reading.
 
 In off mode the macro draws the current of the off_current row over the
-monitored block's own, 0.029 uA at tt, 0.002 uA at slow and 1.74 uA at fast
+monitored block's own, 0.029 uA at tt, 0.002 uA at slow and 1.75 uA at fast
 (off bench of the whole run, ramp free, 60 kohm load).
 
 8. Chopped conversion
@@ -637,22 +638,22 @@ in the clean-clone CI run.
      - 3,473
      - bias_current, IOTA into the OTA's bias diodes
      - 1.2 to 3.7 uA
-     - BIAS_CURRENT_WORST
+     - 1.318 uA, slow, and 3.315 uA, fast
    * - porci_bias
      -
      - bias_start, start-up after EN rises
      - at most 2 us
-     - BIAS_START_WORST
+     - 0.61 us, slow
    * - porci_osc
      - 33,176
      - osc_dead_time, dead time of the transfer fit
      - at most 5.0 ns
-     - OSC_DEAD_WORST (missed)
+     - 6.16 ns, slow (missed)
    * - porci_osc
      -
      - osc_charge, ramp charge of the transfer fit
      - 8.2 to 11.3 pC
-     - OSC_CHARGE_WORST
+     - 8.61 pC, fast, and 10.78 pC, slow
 
 .. image:: porci_header_layout.png
 
@@ -693,10 +694,12 @@ extracted parasitics and a 5% derate. clk is timed at 10 MHz and OSC at
 ==================
 
 Each fault below is a patch that signoff applies to a copy of the project,
-and each must make the named row fail. The whole run gives the figure that
+and each must make the named row fail. A circuit slip in a drawn block sits
+in its schematic and its drawing alike, a layout slip in its drawing alone,
+and the block is drawn again. The clean-clone CI run gives the figure that
 each one reached.
 
-The table lists the five faults.
+The table lists the six faults.
 
 .. list-table::
    :header-rows: 1
@@ -708,44 +711,51 @@ The table lists the five faults.
    * - tests/faults/switch_refill_gate.patch
      - refill device of the reset switch's middle node gated by EN instead of ENB
      - copy_error
-     - 1.145 of limit, fast, 5 uA
-   * - tests/faults/ramp_unit_on_vth.patch
-     - one 2 pF ramp unit on VTH instead of VRAMP, which moves the fitted Q by 12%
+     - 1.138 of limit, fast, 5 uA
+   * - tests/faults/ramp_unit_on_vss.patch
+     - the top plate of one 2 pF ramp unit on the array's VSS bottom plate instead of VRAMP, which moves the fitted Q by 12%
      - function_tt
-     - 4.70 LSB, tt, 50 uA
+     - 6.07 LSB, tt, 50 uA
    * - tests/faults/chop_switch_phase.patch
-     - the input switch that joins VMON to the G2 half in state 1 gated by the state-0 phase, in the schematic and the drawing
+     - the input switch that joins VMON to the G2 half in state 1 gated by the state-0 phase
      - chop_error
-     - 1.957 of limit, fast, 5 uA
+     - 2.011 of limit, fast, 5 uA
    * - tests/faults/header_copy_drain.patch
      - one copy unit of the drawn header strapped to VMON
      - copy_ratio (porci_header)
      - -40.0%, every corner
+   * - tests/faults/osc_pair_source.patch
+     - the source of the comparator pair's first VRAMP unit strapped to VSS instead of TAIL in the drawn oscillator
+     - osc_charge (porci_osc)
+     - 4.37 pC, fast, and outside the band at every corner
    * - tests/faults/conv_flag_at_limit.patch
      - flag on code >= limit instead of code > limit
      - logic_bench
-     - 10 checks failed
+     - 12 checks failed
 
 12. Open items
 ==============
 
-Every row of the specification and every row of the project's own is
-measured and met. signoff/pending lists only the missed stretch row below.
-The items below are known and not closed.
+Every row of the specification is measured and met, and so is every row of
+the project's own in the whole run. signoff/pending lists the missed stretch
+row and the oscillator's dead-time row below. The items below are known and
+not closed.
 
-* The stretch row settling_stretch is missed, with 2.39 us at slow against
+* The stretch row settling_stretch is missed, with 2.42 us at slow against
   2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's
   margin with the drawn wiring (design notes 3.2).
-* The off-mode current at fast (1.74 uA) is held by its row, but the
+* The oscillator's own row osc_dead_time is missed after three recorded
+  attempts, with 4.61, 6.16 and 5.32 ns at tt, slow and fast against
+  5.0 ns (design notes 3.6 and 3.8). The nonlinearity that the dead time
+  serves is 0.47% at slow against the 1% limit.
+* The clean-clone CI run took 32 minutes against the 30 minutes aimed at
+  (design notes 2.29).
+* The off-mode current at fast (1.75 uA) is held by its row, but the
   devices that draw it were not traced.
 * The leakage of the open chopper switches into X was not measured on its
   own. The plain copy at fast, 5 uA shows it together with every other
   error.
-* doc/transfer.rst, the transfer plot and doc/crossings.rst come from the
-  unchopped design. ``make transfer`` and ``make crossings`` were not run
-  again for the chopped OTA.
-* The oscillator's own row osc_dead_time is missed after three recorded
-  attempts, with OSC_DEAD_TEXT against 5.0 ns (design notes 3.6 and 3.8).
-  The nonlinearity that the dead time serves is met.
+* The block power split of section 7 comes from the bias and oscillator
+  schematics and was not run again after they were drawn.
 * The wiring between the blocks is schematic, with estimated wire loads,
   until the analog top is drawn.

@@ -555,6 +555,32 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    the porci rows at 925 s and its faults at 340 s, while a low-priority
    drawing run shared the cores.
 
+2.28 Faults in the schematic of a drawn block no longer act
+   Once the oscillator was drawn, every bench simulated it from its
+   extraction, so the two faults planted only in netlist/porci_osc.spice
+   (the refill device's gate and a ramp unit's plate) no longer reached the
+   simulated circuit. Each now patches the drawing as well and draws the
+   block again, as the chopper's fault does. A ramp unit on VTH had no
+   short way across the drawn array, so that fault now lands the last
+   unit's top plate on the array's VSS bottom plate, with the same loss of
+   one eighth of the ramp capacitance.
+
+2.29 CI took 32 minutes with the four blocks drawn
+   With the bias and oscillator drawn and extracted, and their two
+   configurations signed off beside porci's, a clean-clone run of
+   ``.ci/run`` took 1917 s against 1320 s before. The porci rows took
+   1392 s against 925 s, the convert bench holding 3415 CPU seconds of them,
+   and porci's faults 496 s, the last of them the ramp fault's convert run
+   at tt, 50 uA. The oscillator's configuration ran beside them, with its
+   fault rerunning the osc bench at three corners for 936 s. Run one after
+   the other, the configurations would have added the oscillator's DRC,
+   rows and fault to the end. The fit of the copy path at slow still
+   crowds its time points while the supply ramps in test mode (about 230 s
+   of a 380 s convert run). Raising TEST after the supply cut that part to
+   40 s, but the copy then entered test mode later and had not settled at
+   the fit's window (offset 94 nA against 3 nA at slow, 5 uA), so the change
+   was not kept. The item is open.
+
 3. Layout
 =========
 

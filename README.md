@@ -51,68 +51,73 @@ until the top is drawn.
 ## 2. Results
 
 The table gives the results of the whole run `signoff run signoff/porci.toml`
-that `.ci/run` made on a clean clone of the chopped design, at the three
-locked corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff
-1.32 V 125 C), with the header and OTA extracted and the bias and oscillator
-from the schematic, the logic in Icarus and through the OpenROAD flow.
-signoff calls such a run schematic, because two blocks are not drawn. The
-last line of the run is SIGNOFF PASS. doc/datasheet.rst gives every row at
-each corner. The locked rows run with CHOP held low, the plain copy, except
-the phase margin, which is the worse of the two states, and the whole
-circuit, which converts chopped.
+that `.ci/run` made on a clean clone, at the three locked corners (tt 1.2 V
+27 C, slow ss 1.08 V -40 C, fast ff 1.32 V 125 C), with the four analog
+blocks extracted and joined by estimated wire loads, the logic in Icarus and
+through the OpenROAD flow. The last line of the run is SIGNOFF PASS.
+doc/datasheet.rst gives every row at each corner. The locked rows run with
+CHOP held low, the plain copy, except the phase margin, which is the worse
+of the two states, and the whole circuit, which converts chopped.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| copy_error, copy error over (1% + 0.25 uA), ramp held at 0.1 and 0.6 V, CHOP low | at most 1 | 0.141 | fast, 5 uA | met |
+| copy_error, copy error over (1% + 0.25 uA), ramp held at 0.1 and 0.6 V, CHOP low | at most 1 | 0.134 | fast, 5 uA | met |
 | copy_sigma, copy error sigma at 20 uA, 30 samples, CHOP low | at most 2% | 1.09% | tt | met |
 | mode_change, monitored current change between modes | at most 0.5% | 0.0004% | fast, 5 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
-| settling, 20% step from 20 uA | at most 5 us | 2.39 us | slow | met |
-| phase_margin, at 5 and 50 uA, worse CHOP state | at least 55 deg | 67.1 deg | fast, 50 uA | met |
-| osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.35% | slow | met |
+| settling, 20% step from 20 uA | at most 5 us | 2.42 us | slow | met |
+| phase_margin, at 5 and 50 uA, worse CHOP state | at least 55 deg | 67.3 deg | fast, 50 uA | met |
+| osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.47% | slow | met |
 | power, analog part | at most 100 uW | 57.9 uW | tt, 50 uA | met |
-| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.35 us | slow | met |
+| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.55 us | slow | met |
 | function, wrong code or flag, 64-cycle window, chopped | 0 | 0 | every corner and load | met |
-| function_tt, code against nominal gain, chopped | at most 3 LSB | 0.72 LSB | tt, 20 uA | met |
-| model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.14% | tt, 5 uA | met |
+| function_tt, code against nominal gain, chopped | at most 3 LSB | 0.19 LSB | tt, 20 uA | met |
+| model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.12% | tt | met |
 | logic_bench, failed checks of the logic bench | 0 | 0 | 64 cases, both chop modes | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | met |
 | flow_violations, routing and antenna | 0 | 0 | | met |
 | setup_slack, slow and fast, 5% derate | at least 0 ns | 17.20 ns | slow | met |
 | hold_slack, slow and fast, 5% derate | at least 0 ns | 0.121 ns | fast | met |
-| logic_power, flow estimate at 8 MHz | none | 37.0 uW | tt | measured (stretch) |
-| copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.033% | tt | met (stretch) |
-| settling_stretch | at most 2 us | 2.39 us | slow | missed (stretch) |
-| monitor_power_uw goal, power plus logic_power | at most 100 uW | 94.9 uW | tt | met |
+| logic_power, flow estimate at 8 MHz | none | 36.9 uW | tt | measured (stretch) |
+| copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.032% | tt | met (stretch) |
+| settling_stretch | at most 2 us | 2.42 us | slow | missed (stretch) |
+| monitor_power_uw goal, power plus logic_power | at most 100 uW | 94.8 uW | tt | met |
 
 The project holds five rows of its own in the same run, with limits of its
 own choosing.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| off_current, supply current in off mode over the load's | at most 3 uA | 1.74 uA | fast | met |
-| copy_running, copy error with the ramp running over whole periods, CHOP low | at most 1 | 0.130 | fast, 5 uA | met |
-| chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.117 | fast, 20 uA | met |
-| chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.339 | tt, 50 uA | met |
+| off_current, supply current in off mode over the load's | at most 3 uA | 1.75 uA | fast | met |
+| copy_running, copy error with the ramp running over whole periods, CHOP low | at most 1 | 0.122 | fast, 5 uA | met |
+| chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.112 | fast, 20 uA | met |
+| chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.340 | tt, 50 uA | met |
 | chop_sigma, chopped copy error sigma at 20 uA, 30 samples | at most 0.5% | 0.27% | tt | met |
 
 The drawn blocks have configurations of their own, which run the kit's DRC,
-signoff's LVS and one row each on the extracted block alone. Both pass DRC
-with no violation and match their schematics.
+signoff's LVS and their rows on the extracted block alone. All four pass
+DRC with no violation and match their schematics. The oscillator's run
+ends SIGNOFF OPEN, because its dead-time row is missed and listed.
 
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
 | signoff/porci_header.toml | copy_ratio, copy to sense ratio error at 5 uA, drains held equal | -0.2 to 0.2% | -0.022%, fast | met |
 | signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load, worse CHOP state | at least 72 dB | 78.1 dB, fast | met |
+| signoff/porci_bias.toml | bias_current, IOTA into the OTA's bias diodes | 1.2 to 3.7 uA | 1.32 uA, slow, and 3.31 uA, fast | met |
+| signoff/porci_bias.toml | bias_start, start-up after EN rises | at most 2 us | 0.61 us, slow | met |
+| signoff/porci_osc.toml | osc_dead_time, dead time of the transfer fit | at most 5.0 ns | 6.16 ns, slow | missed, listed |
+| signoff/porci_osc.toml | osc_charge, ramp charge of the transfer fit | 8.2 to 11.3 pC | 8.61 pC, fast | met |
 
-The stretch settling row was lost when the Miller capacitor grew to keep the
-loop's margin with the drawn wiring (design notes 3.2). `signoff/pending`,
-which CI prints, lists only that stretch row. Five planted faults, three in
-circuits, one in the header's layout and one in the logic, are each caught
-by their row. The chopper's fault sits in the OTA's schematic and drawing
-alike, so the extracted block holds it.
-`make crossings` runs each block's shortest bench at the corner crossings
-and writes doc/crossings.rst.
+`signoff/pending`, which CI prints, lists the stretch settling row, lost
+when the Miller capacitor grew to keep the loop's margin with the drawn
+wiring (design notes 3.2), and the oscillator's dead-time row, missed after
+three recorded attempts (design notes 3.6 and 3.8). Six planted faults,
+three in circuits, two in the drawings of the header and the oscillator and
+one in the logic, are each caught by their row. The circuit slips in drawn
+blocks sit in the schematic and the drawing alike, so the extracted block
+holds them. `make crossings` runs each block's shortest bench at the corner
+crossings on the extracted blocks and writes doc/crossings.rst, where no
+row is missed.
 
 ## 3. Set-up
 
@@ -155,7 +160,8 @@ make test
 
 Only a run whose last line is SIGNOFF PASS is signed off. The last
 clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
-22 minutes (design notes 2.27).
+32 minutes with all four blocks drawn, against the 30 minutes aimed at
+(design notes 2.29).
 
 ## 4. Conversion
 
