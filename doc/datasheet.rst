@@ -427,7 +427,7 @@ integrates MK's drain current into a held VRAMP over one 64-cycle window at
 10 MHz, with CHOP driven through 100 ohm with 1 ns edges, and compares the
 mean with IDDQ over the same window. Toggle charge and settling lag count.
 The table gives the chopped copy error of the whole run at each corner,
-with the OTA and header extracted.
+with the four blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -439,29 +439,29 @@ with the OTA and header extracted.
      - State 0 at DC (%)
    * - tt
      - 5
-     - 0.021
-     - -0.127
-     - -0.173
+     - 0.018
+     - -0.109
+     - -0.162
    * - tt
      - 20
-     - 0.036
-     - -0.081
-     - -0.066
+     - 0.034
+     - -0.077
+     - -0.063
    * - tt
      - 50
      - 0.027
-     - -0.041
-     - -0.032
+     - -0.040
+     - -0.031
    * - slow
      - 5
-     - 0.043
-     - -0.261
-     - -0.287
+     - 0.041
+     - -0.246
+     - -0.279
    * - slow
      - 20
-     - 0.051
-     - -0.114
-     - -0.089
+     - 0.050
+     - -0.111
+     - -0.088
    * - slow
      - 50
      - 0.035
@@ -469,19 +469,19 @@ with the OTA and header extracted.
      - -0.039
    * - fast
      - 5
-     - 0.110
-     - -0.657
-     - -0.769
+     - 0.102
+     - -0.609
+     - -0.730
    * - fast
      - 20
-     - 0.117
-     - -0.262
-     - -0.244
+     - 0.112
+     - -0.252
+     - -0.235
    * - fast
      - 50
-     - 0.075
-     - -0.113
-     - -0.103
+     - 0.073
+     - -0.110
+     - -0.101
 
 The mismatch run ``make mismatch`` takes 30 samples at tt at each load,
 with the OTA and header extracted, through the plain copy bench and the
@@ -538,10 +538,10 @@ fit in its own run and takes its expected code at each corner from it.
 
 The table gives the parameters that the model bench of the whole run
 fitted at tt, and its OSC frequency against the whole transistor chain
-(bench load, header, OTA, bias and oscillator) in the same run. The model
-agrees within 0.14% (specification limit 2%). doc/transfer.rst gives the
-fits at slow and fast of the earlier, unchopped design, which agreed within
-0.31% and 0.88%. It was not run again for the chopped OTA.
+(bench load, header, OTA, bias and oscillator, all four extracted) in the
+same run. The model agrees within 0.12% (specification limit 2%).
+doc/transfer.rst gives the fits at slow and fast from ``make transfer`` on
+the same extracted blocks, which agreed within 0.18% and 0.78%.
 
 .. list-table::
    :header-rows: 1
@@ -549,21 +549,21 @@ fits at slow and fast of the earlier, unchopped design, which agreed within
    * - Parameter
      - Value
    * - Q
-     - 9.768 pC
+     - 9.799 pC
    * - td
-     - 3.140 ns
+     - 4.378 ns
    * - residue
-     - -3.84 mV
+     - -4.18 mV
    * - gain
-     - 0.99968
+     - 0.99967
    * - offset
-     - -2.70 nA
+     - -1.87 nA
    * - offset_chop
-     - 0.062 nA
+     - 0.064 nA
    * - Ileak
      - 0.018 nA
    * - tau
-     - 533 ns
+     - 543 ns
 
 .. list-table::
    :header-rows: 1
@@ -573,17 +573,17 @@ fits at slow and fast of the earlier, unchopped design, which agreed within
      - Model (MHz)
      - Error (%)
    * - 5.0
-     - 0.50992
-     - 0.51061
-     - 0.14
+     - 0.50822
+     - 0.50878
+     - 0.11
    * - 20.0
-     - 2.0321
-     - 2.0346
+     - 2.0209
+     - 2.0233
      - 0.12
    * - 50.0
-     - 5.0337
-     - 5.0353
-     - 0.03
+     - 4.9895
+     - 4.9895
+     - 0.00
 
 10. Drawn blocks
 ================
