@@ -146,7 +146,7 @@ make test
 | `make logic` | the logic bench and reset test in Icarus, porci_conv around the real-number model |
 | `make flow` | porci_conv through the stock OpenROAD flow into build/flow, with its slack, violations and power |
 | `make venv` | the virtual environment with the Python packages of requirements.txt |
-| `make layout` | draws the header and the OTA into build/layout/ |
+| `make layout` | draws the four analog blocks into build/layout/ |
 | `make rules` | the project's own LU.b and wide-line spacing measures on the drawn blocks |
 | `make test` | pytest, the rule measures, then `signoff run` on each configuration in `signoff/`, then the open items |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst |
@@ -198,20 +198,34 @@ drop. That run was not repeated for the chopped OTA.
 
 ## 6. Layout
 
-The header and the OTA are drawn by `make layout` from the kit's PCells, and
-each picture below is made by the same script. The header holds MS and MC as
-four 2.5u/1u units each in one common-centroid row (ABBABAAB) between two
-dummies, MB beside them, MK below in its own well on VCOPY, and the test
+The four analog blocks are drawn by `make layout` from the kit's PCells,
+and each picture below is made by the same script. The header holds MS and
+MC as four 2.5u/1u units each in one common-centroid row (ABBABAAB) between
+two dummies, MB beside them, MK below in its own well on VCOPY, and the test
 inverter at the end. The OTA holds its input pair in two rows that mirror
 each other, the mirror in half units across two rows, the fold cascodes
 ABBAAB, the fold resistors interleaved segment by segment, the nulling
 resistor and the Miller capacitor. Each chopper switch set fills a row of
 its own, drawn mirror-symmetric about the row's centre, so the switches
 that one state closes are the mirror images of those that the other state
-closes, and the phase gates have two rows away from the switch sets. Every N+ area lies within 1.6 um
-(header) and 16.5 um (OTA) of a substrate tie, and no wide-line spacing is
+closes, and the phase gates have two rows away from the switch sets.
+
+The bias holds its unit diode at the centre of a five by five array of the
+multiplier units and dummies, its PMOS mirror and outputs in one row
+symmetric about the diode pair, and its rppd resistor in ten segments. The
+oscillator holds the eight ramp units as one array with VRAMP as a wide bus
+along one edge, the comparator pair BAAB between dummies, the stacked reset
+switch with wide straps, and the second stage and latch in two tight rows,
+since their wiring sets the dead time.
+
+Every N+ area lies within 1.6 um (header), 16.5 um (OTA), 16.6 um (bias)
+and 13.9 um (oscillator) of a substrate tie, and no wide-line spacing is
 under the kit's rule (`make rules`).
 
 ![Header layout](doc/porci_header_layout.png)
 
 ![OTA layout](doc/porci_ota_layout.png)
+
+![Bias layout](doc/porci_bias_layout.png)
+
+![Oscillator layout](doc/porci_osc_layout.png)
