@@ -49,13 +49,19 @@ layout: $(LAYOUT)
 
 # The venv is order-only, so a copied tree with an older stamp, as a planted
 # fault builds, draws without installing the packages again.
+# The kit's PCell library writes each module it preprocesses to one fixed
+# name in the temporary folder and removes it after loading, so drawings run
+# side by side, as planted faults do, gave each other a missing file. Each
+# drawing gets a temporary folder of its own.
 build/layout/%.gds: layout/%.py layout/draw.py | $(VENV)
-	$(PYTHON) layout/$*.py $@
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON) layout/$*.py $@
 
 # The committed pictures of the drawn blocks
 layout-plots: layout
 	for cell in $(DRAWN); do \
-	    $(PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	    mkdir -p build/tmp/$$cell; \
+	    TMPDIR=$(CURDIR)/build/tmp/$$cell $(PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
 # Datasheet plots from the last whole run and 'make transfer'

@@ -651,9 +651,9 @@ in the clean-clone CI run.
      - 6.16 ns, slow (missed)
    * - porci_osc
      -
-     - osc_charge, ramp charge of the transfer fit
+     - osc_charge, charge per period from the transfer at 27.5 and 50 uA
      - 8.2 to 11.3 pC
-     - 8.61 pC, fast, and 10.78 pC, slow
+     - 8.66 pC, fast, and 10.81 pC, slow
 
 .. image:: porci_header_layout.png
 
@@ -727,7 +727,7 @@ The table lists the six faults.
    * - tests/faults/osc_pair_source.patch
      - the source of the comparator pair's first VRAMP unit strapped to VSS instead of TAIL in the drawn oscillator
      - osc_charge (porci_osc)
-     - 4.37 pC, fast, and outside the band at every corner
+     - 4.41 pC, fast, and outside the band at every corner
    * - tests/faults/conv_flag_at_limit.patch
      - flag on code >= limit instead of code > limit
      - logic_bench

@@ -106,7 +106,7 @@ ends SIGNOFF OPEN, because its dead-time row is missed and listed.
 | signoff/porci_bias.toml | bias_current, IOTA into the OTA's bias diodes | 1.2 to 3.7 uA | 1.32 uA, slow, and 3.31 uA, fast | met |
 | signoff/porci_bias.toml | bias_start, start-up after EN rises | at most 2 us | 0.61 us, slow | met |
 | signoff/porci_osc.toml | osc_dead_time, dead time of the transfer fit | at most 5.0 ns | 6.16 ns, slow | missed, listed |
-| signoff/porci_osc.toml | osc_charge, ramp charge of the transfer fit | 8.2 to 11.3 pC | 8.61 pC, fast | met |
+| signoff/porci_osc.toml | osc_charge, charge per period from the transfer at 27.5 and 50 uA | 8.2 to 11.3 pC | 8.66 pC, fast | met |
 
 `signoff/pending`, which CI prints, lists the stretch settling row, lost
 when the Miller capacitor grew to keep the loop's margin with the drawn
