@@ -571,15 +571,25 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    ``.ci/run`` took 1917 s against 1320 s before. The porci rows took
    1392 s against 925 s, the convert bench holding 3415 CPU seconds of them,
    and porci's faults 496 s, the last of them the ramp fault's convert run
-   at tt, 50 uA. The oscillator's configuration ran beside them, with its
-   fault rerunning the osc bench at three corners for 936 s. Run one after
-   the other, the configurations would have added the oscillator's DRC,
-   rows and fault to the end. The fit of the copy path at slow still
-   crowds its time points while the supply ramps in test mode (about 230 s
-   of a 380 s convert run). Raising TEST after the supply cut that part to
-   40 s, but the copy then entered test mode later and had not settled at
-   the fit's window (offset 94 nA against 3 nA at slow, 5 uA), so the change
-   was not kept. The item is open.
+   at tt, 50 uA. The oscillator's configuration ran beside them, and its
+   fault reran the osc bench at three corners for 936 s. The charge row
+   and that fault now take the ramp bench, the transfer at 27.5 and 50 uA
+   alone, and the fault took 56 s in the next run, where porci's rows took
+   1286 s, its faults 604 s and the whole run again 1917 s, so porci's fault
+   phase is the run's tail. The fit of the copy path at slow still crowds
+   its time points while the supply ramps in test mode (about 230 s of a
+   380 s convert run). Raising TEST after the supply cut that part to 40 s,
+   but the copy then entered test mode later and had not settled at the
+   fit's window (offset 94 nA against 3 nA at slow, 5 uA), so the change was
+   not kept. The item is open.
+
+2.30 Drawings side by side lost a file of the kit's PCells
+   In a clean-clone run the chopper's fault failed to draw the OTA, with
+   the kit's NoFillerStack module missing. The kit's PCell library writes
+   each module that it preprocesses to one fixed name in the temporary
+   folder and removes it after loading, and three planted faults drew their
+   blocks at once. Each drawing now runs with a temporary folder of its own
+   under build/tmp.
 
 3. Layout
 =========
