@@ -748,7 +748,7 @@ not closed.
   attempts, with 4.61, 6.16 and 5.32 ns at tt, slow and fast against
   5.0 ns (design notes 3.6 and 3.8). The nonlinearity that the dead time
   serves is 0.47% at slow against the 1% limit.
-* The clean-clone CI run took 32 minutes against the 30 minutes aimed at
+* The clean-clone CI run took 33 minutes against the 30 minutes aimed at
   (design notes 2.29).
 * The off-mode current at fast (1.75 uA) is held by its row, but the
   devices that draw it were not traced.

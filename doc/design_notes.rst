@@ -565,7 +565,7 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    unit's top plate on the array's VSS bottom plate, with the same loss of
    one eighth of the ramp capacitance.
 
-2.29 CI took 32 minutes with the four blocks drawn
+2.29 CI took 33 minutes with the four blocks drawn
    With the bias and oscillator drawn and extracted, and their two
    configurations signed off beside porci's, a clean-clone run of
    ``.ci/run`` took 1917 s against 1320 s before. The porci rows took
@@ -581,7 +581,8 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    380 s convert run). Raising TEST after the supply cut that part to 40 s,
    but the copy then entered test mode later and had not settled at the
    fit's window (offset 94 nA against 3 nA at slow, 5 uA), so the change was
-   not kept. The item is open.
+   not kept. The clean-clone run after note 2.30 took 1964 s and ended
+   green. The item is open.
 
 2.30 Drawings side by side lost a file of the kit's PCells
    In a clean-clone run the chopper's fault failed to draw the OTA, with

@@ -160,7 +160,7 @@ make test
 
 Only a run whose last line is SIGNOFF PASS is signed off. The last
 clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
-32 minutes with all four blocks drawn, against the 30 minutes aimed at
+33 minutes with all four blocks drawn, against the 30 minutes aimed at
 (design notes 2.29).
 
 ## 4. Conversion
