@@ -265,14 +265,24 @@ class Drawing:
             self.via1(centre, above[gate].y)
             above[gate].reach(centre)
 
-        # one pSD over each group of PMOS units between ties, so the gaps
-        # between units hold no pSD notch
+        spans = [(unit[7], unit[8]) for unit in placed]
+        self._wells_and_ties(kind, x, ties, spans, bottom, top, right_end, below[tie_net])
+
+        result.box = pya.DBox(x, y, right_end, gate_y + TRACK_PITCH * (len(gate_nets) + 0.5))
+        return result
+
+    def _wells_and_ties(self, kind, x, ties, spans, bottom, top, right_end, tie_track):
+        """Well, pSD and ties of a device row, each tie strapped to its track.
+
+        spans holds each unit's Activ (x1, x2). One pSD covers each group of
+        PMOS units between ties, so the gaps between units hold no pSD notch.
+        """
         if kind == "pmos":
             edges = ties[1:] + [right_end + TIE_GAP]
             for start, end in zip(ties, edges):
-                group = [unit for unit in placed if start < unit[7] < end]
+                group = [span for span in spans if start < span[0] < end]
                 if group:
-                    self.box("psd", group[0][7] - 0.18, bottom - 0.3, group[-1][8] + 0.18, top + 0.3)
+                    self.box("psd", group[0][0] - 0.18, bottom - 0.3, group[-1][1] + 0.18, top + 0.3)
             self.box("nwell", x - TIE_ENC, bottom - WELL_ENC, right_end + WELL_ENC, top + WELL_ENC)
 
         for tie in ties:
@@ -281,12 +291,9 @@ class Drawing:
             else:
                 self.well_tie(tie, bottom, tie + TIE_W, top)
             strip = tie + TIE_W / 2
-            self.box("metal1", strip - 0.08, below[tie_net].y, strip + 0.08, bottom)
-            self.via1(strip, below[tie_net].y)
-            below[tie_net].reach(strip)
-
-        result.box = pya.DBox(x, y, right_end, gate_y + TRACK_PITCH * (len(gate_nets) + 0.5))
-        return result
+            self.box("metal1", strip - 0.08, tie_track.y, strip + 0.08, bottom)
+            self.via1(strip, tie_track.y)
+            tie_track.reach(strip)
 
     def _strips(self, cell, x):
         strips = sorted({round((box.left + box.right) / 2, 4) for box in self._boxes(cell, "metal1")})
@@ -396,23 +403,8 @@ class Drawing:
             self.via1(centre, above[gate].y)
             above[gate].reach(centre)
 
-        if kind == "pmos":
-            edges = ties[1:] + [right_end + TIE_GAP]
-            for start, end in zip(ties, edges):
-                group = [unit for unit in placed if start < unit[4] < end]
-                if group:
-                    self.box("psd", group[0][4] - 0.18, bottom - 0.3, group[-1][5] + 0.18, top + 0.3)
-            self.box("nwell", x - TIE_ENC, bottom - WELL_ENC, right_end + WELL_ENC, top + WELL_ENC)
-
-        for tie in ties:
-            if kind == "nmos":
-                self.substrate_tie(tie, bottom, tie + TIE_W, top)
-            else:
-                self.well_tie(tie, bottom, tie + TIE_W, top)
-            strip = tie + TIE_W / 2
-            self.box("metal1", strip - 0.08, below[tie_net].y, strip + 0.08, bottom)
-            self.via1(strip, below[tie_net].y)
-            below[tie_net].reach(strip)
+        spans = [(unit[4], unit[5]) for unit in placed]
+        self._wells_and_ties(kind, x, ties, spans, bottom, top, right_end, below[tie_net])
 
         result.box = pya.DBox(x, y, right_end, gate_y + pitch * (len(gate_nets) + 0.5))
         return result
