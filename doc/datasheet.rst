@@ -713,9 +713,9 @@ The table lists the six faults.
      - copy_error
      - 1.138 of limit, fast, 5 uA
    * - tests/faults/ramp_unit_on_vss.patch
-     - the top plate of one 2 pF ramp unit on the array's VSS bottom plate instead of VRAMP, which moves the fitted Q by 12%
-     - function_tt
-     - 6.07 LSB, tt, 50 uA
+     - the top plate of one 2 pF ramp unit on the array's VSS bottom plate instead of VRAMP, which takes an eighth off the charge per period
+     - osc_charge (porci_osc)
+     - 7.61 pC, fast
    * - tests/faults/chop_switch_phase.patch
      - the input switch that joins VMON to the G2 half in state 1 gated by the state-0 phase
      - chop_error
