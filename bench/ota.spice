@@ -20,7 +20,7 @@
 * Circuit
 * ------------------------------------------------------------------------------
 XOTA   VDD 0 INP INN OUT IOTA EN ENB CHOP  porci_ota
-XBIAS  VDD 0 EN ENB IOTA IOSC         porci_bias
+XBIAS  VDD 0 EN ENB EN 0 IOTA 0 IOSC  porci_bias
 XDIODE IOSC IOSC 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * MK and the wires to it

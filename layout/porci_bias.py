@@ -14,6 +14,8 @@ from draw import (CONT, CONT_ENC, CONT_SPACE, ROW_GAP, STACK_PAD, TIE_ENC, TIE_R
 # five array: the diode XM1 (B) at the centre, the eight units XM2a-h (A)
 # round it, and a ring of dummies. The PMOS mirror row puts both output pairs
 # symmetric about the mirror's diode and output, with a dummy at each end.
+# Each channel's OTA output pair has a gate line of its own, whose select
+# switches stand in the two rows above the core.
 
 CORE = ("2u", "2u")
 
@@ -24,7 +26,8 @@ DIODE = CORE + ("NG", "NG", "VSS")
 
 MIRROR_DIODE  = CORE + ("ND", "ND", "VDD")
 MIRROR_OUTPUT = CORE + ("NG", "ND", "VDD")
-OTA_OUTPUT    = CORE + ("IOTA", "ND", "VDD")
+OTA1_OUTPUT   = CORE + ("IOTA1", "G1", "VDD")
+OTA2_OUTPUT   = CORE + ("IOTA2", "G2", "VDD")
 OSC_OUTPUT    = CORE + ("IOSC", "ND", "VDD")
 
 ROWS = [
@@ -34,21 +37,33 @@ ROWS = [
     ("nmos", [NMOS_DUMMY, UNIT, UNIT, UNIT, NMOS_DUMMY]),
     ("nmos", [NMOS_DUMMY] * 5),
 
-    # start-up pull-down and injector, enable switches
+    # start-up pull-down and injector, enable switches, select inverters and
+    # the NMOS halves of the transmission gates
     ("nmos", [
         ("8u", "2u", "SU", "NG", "VSS"),
         ("1u", "1u", "ND", "SU", "NG"),
         ("1u", "0.13u", "NG", "ENB", "VSS"),
         ("1u", "0.13u", "SU", "ENB", "VSS"),
+        ("0.3u", "0.13u", "SELB1", "SEL1", "VSS"),
+        ("0.5u", "0.13u", "G1", "SEL1", "ND"),
+        ("0.3u", "0.13u", "SELB2", "SEL2", "VSS"),
+        ("0.5u", "0.13u", "G2", "SEL2", "ND"),
     ]),
 
-    ("pmos", [PMOS_DUMMY, OTA_OUTPUT, OSC_OUTPUT, MIRROR_DIODE,
-              MIRROR_OUTPUT, OSC_OUTPUT, OTA_OUTPUT, PMOS_DUMMY]),
+    ("pmos", [PMOS_DUMMY, OTA2_OUTPUT, OTA1_OUTPUT, OSC_OUTPUT, MIRROR_DIODE,
+              MIRROR_OUTPUT, OSC_OUTPUT, OTA1_OUTPUT, OTA2_OUTPUT, PMOS_DUMMY]),
 
-    # enable pull-up and the start-up's weak pull-up
+    # enable pull-up, the start-up's weak pull-up, select inverters, the PMOS
+    # halves of the transmission gates and the gate lines' pull-ups
     ("pmos", [
         ("1u", "0.13u", "ND", "EN", "VDD"),
         ("0.5u", "40u", "SU", "ENB", "VDD"),
+        ("0.5u", "0.13u", "SELB1", "SEL1", "VDD"),
+        ("0.5u", "1u", "G1", "SELB1", "ND"),
+        ("0.5u", "1u", "G1", "SEL1", "VDD"),
+        ("0.5u", "0.13u", "SELB2", "SEL2", "VDD"),
+        ("0.5u", "1u", "G2", "SELB2", "ND"),
+        ("0.5u", "1u", "G2", "SEL2", "VDD"),
     ]),
 ]
 
@@ -71,7 +86,7 @@ RESISTOR_Y     = 3.0     # lowest segment bottom
 CORE_ROWS = 5
 ROW_SPACE = 1.2
 COLUMN_X0 = -1.0
-PORTS     = ["VDD", "VSS", "EN", "ENB", "IOTA", "IOSC"]
+PORTS     = ["VDD", "VSS", "EN", "ENB", "SEL1", "SEL2", "IOTA1", "IOTA2", "IOSC"]
 
 # The weak pull-up is 40 um long, so its middle lies beyond the latch-up
 # reach of the row's end ties. A third tie runs under it, between the

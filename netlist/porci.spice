@@ -12,8 +12,12 @@
 * ------------------------------------------------------------------------------
 XHEADER  VDD VSS VMON VCOPY VGATE VCHARGE TEST TESTB        porci_header
 XOTA     VDD VSS VMON VCOPY VOTA IOTA TEST TESTB CHOP       porci_ota
-XBIAS    VDD VSS TEST TESTB IOTA IOSC                       porci_bias
+XBIAS    VDD VSS TEST TESTB TEST VSS IOTA VSS IOSC          porci_bias
 XOSC     VDD VSS VRAMP VTH OSC IOSC TEST TESTB              porci_osc
+
+* The bias's first OTA output follows TEST, and the second, which serves a
+* second channel in porci_dual, stays off with its line grounded as a
+* disabled OTA's would be.
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

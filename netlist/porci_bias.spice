@@ -4,7 +4,7 @@
 * Weak-inversion beta multiplier. The branch current is n Ut ln(8) / R, about
 * 1 uA at typical, and rises with absolute temperature because R is rppd.
 
-.subckt porci_bias VDD VSS EN ENB IOTA IOSC
+.subckt porci_bias VDD VSS EN ENB SEL1 SEL2 IOTA1 IOTA2 IOSC
 
 * ------------------------------------------------------------------------------
 * Core
@@ -28,10 +28,33 @@ XM4   NG   ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; mirror output into 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-XM5a  IOTA ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to the OTA
-XM5b  IOTA ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
-XM6a  IOSC ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to the oscillator
-XM6b  IOSC ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
+* Each channel's OTA output has a gate line of its own, G1 or G2, which
+* follows ND while the channel is selected and sits at VDD otherwise.
+XM5a  IOTA1 G1   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to channel 1's OTA
+XM5b  IOTA1 G1   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
+XM7a  IOTA2 G2   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to channel 2's OTA
+XM7b  IOTA2 G2   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
+XM6a  IOSC  ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1   ; two units give 2 uA to the oscillator
+XM6b  IOSC  ND   VDD   VDD  sg13_lv_pmos w=2u  l=2u  ng=1
+
+* ------------------------------------------------------------------------------
+* Output select
+* ------------------------------------------------------------------------------
+* A disabled OTA grounds its bias line, so a deselected output is turned off
+* at its gate rather than left to pour 2 uA into it. The gate lines carry no
+* DC current, so the transmission gates are narrow, and the PMOS of each
+* gate and the pull-ups are long, because their leakage at fast, 125 C
+* enters ND and moves the mirror.
+XMI1P  SELB1 SEL1  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1   ; select inverter
+XMI1N  SELB1 SEL1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMT1N  G1    SEL1  ND   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; passes ND at slow, where it sits near 0.56 V
+XMT1P  G1    SELB1 ND   VDD  sg13_lv_pmos w=0.5u l=1u    ng=1   ; passes ND at fast, where it sits near 0.88 V
+XMU1   G1    SEL1  VDD  VDD  sg13_lv_pmos w=0.5u l=1u    ng=1   ; holds G1 at VDD while deselected
+XMI2P  SELB2 SEL2  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1   ; as channel 1
+XMI2N  SELB2 SEL2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMT2N  G2    SEL2  ND   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMT2P  G2    SELB2 ND   VDD  sg13_lv_pmos w=0.5u l=1u    ng=1
+XMU2   G2    SEL2  VDD  VDD  sg13_lv_pmos w=0.5u l=1u    ng=1
 
 * ------------------------------------------------------------------------------
 * Start-up
