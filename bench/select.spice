@@ -70,11 +70,19 @@ meas tran mid_off max v(xoff.mid) from=2.5u to=9u
 * Charge taken by the cell over a ramp from 0 V to VTH
 * ------------------------------------------------------------------------------
 * The selected cell's charge is what its source delivers less what reaches
-* VRAMP. Leakage over the 0.8 us span is below 0.1 fF.
+* VRAMP. Junction leakage at fast moves both by a few nA, which over the
+* span is fC, so the mean of the steady values at 0 V and at VTH is taken off.
 let taken_on = ion_s - i(vron)
 meas tran charge_on  integ taken_on from=6.9u to=7.7u
+meas tran base_on_lo avg   taken_on from=6.5u to=6.9u
+meas tran base_on_hi avg   taken_on from=8u   to=10u
 let taken_off = -i(vroff)
-meas tran charge_off integ taken_off from=8.9u to=9.7u
+meas tran charge_off  integ taken_off from=8.9u to=9.7u
+meas tran base_off_lo avg   taken_off from=8.5u to=8.9u
+meas tran base_off_hi avg   taken_off from=9.8u to=10u
+let span = 0.8e-6
+let charge_on_net  = charge_on  - span*(base_on_lo  + base_on_hi)/2
+let charge_off_net = charge_off - span*(base_off_lo + base_off_hi)/2
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -104,8 +112,8 @@ if good = 1
   let charge_zero_v = charge_zero
   let leak_na      = 1e9*vecmax(leaks)
   let path_na      = 1e9*(ipath_out - ipath_s)
-  let cap_on_ff    = 1e15*charge_on/vth_s
-  let cap_off_ff   = 1e15*charge_off/vth_s
+  let cap_on_ff    = 1e15*charge_on_net/vth_s
+  let cap_off_ff   = 1e15*charge_off_net/vth_s
   let cap_ff       = cap_on_ff
   if cap_off_ff gt cap_on_ff
     let cap_ff = cap_off_ff
