@@ -70,8 +70,9 @@ meas tran mid_off max v(xoff.mid) from=2.5u to=9u
 * Charge taken by the cell over a ramp from 0 V to VTH
 * ------------------------------------------------------------------------------
 * The selected cell's charge is what its source delivers less what reaches
-* VRAMP. Junction leakage at fast moves both by a few nA, which over the
-* span is fC, so the mean of the steady values at 0 V and at VTH is taken off.
+* VRAMP. Junction leakage at fast shifts each current by a few nA, several
+* fC over the span, so the mean of the steady values at 0 V and at VTH is
+* taken off.
 let taken_on = ion_s - i(vron)
 meas tran charge_on  integ taken_on from=6.9u to=7.7u
 meas tran base_on_lo avg   taken_on from=6.5u to=6.9u
