@@ -164,7 +164,10 @@ def fit_model(folder):
     """Model parameters at the run's corner, and the fit loads' currents."""
     charge, dead_time, residue = oscillator_runs(folder)
     gain, offset, offset_chop, leakage, tau, iddq = copy_runs(folder)
+    # The single porci has one channel, and no bench runs a second one yet, so
+    # the second channel's gain and offset equal the first's.
     fit = ModelFit(charge=charge, dead_time=dead_time, threshold=THRESHOLD, residue=residue,
-                   gain=gain, offset=offset, offset_chop=offset_chop, leakage=leakage, tau=tau)
+                   gain=gain, offset=offset, gain_2=gain, offset_2=offset,
+                   offset_chop=offset_chop, leakage=leakage, tau=tau)
     loads = {"fit_low_ua": 1e6 * iddq[0], "fit_high_ua": 1e6 * iddq[1]}
     return fit, loads

@@ -29,10 +29,14 @@ BENCH   = os.path.join("bench", "logic")
 # VTH sets only the model's ramp capacitance, since Q is given. The copy
 # settles in 300 ns and has no error but for the offset suite's chopped
 # offset of 1 uA, near the chopper's 3-sigma toggle step, which makes the
-# CHOP states of each conversion show in its code.
-THRESHOLD_V = 0.6
-TAU_NS      = 300
-CHOPPED_NA  = 1000
+# CHOP states of each conversion show in its code. The second channel
+# copies 20% low with 0.5 uA of offset, and every suite converts the first
+# channel alone, as the single porci does.
+THRESHOLD_V   = 0.6
+TAU_NS        = 300
+CHOPPED_NA    = 1000
+SECOND_GAIN   = 0.8
+SECOND_OFFSET = 500
 
 # Suite, Q, td and chopped offset in nA. Each suite runs with chop_en low and high.
 SUITES = [
@@ -51,6 +55,8 @@ def model_plusargs(charge, dead_time, chopped_na=0):
         "+residue_mv=0",
         "+gain=1",
         "+offset_na=0",
+        "+gain_2=%g" % SECOND_GAIN,
+        "+offset_2_na=%g" % SECOND_OFFSET,
         "+offset_chop_na=%g" % chopped_na,
         "+leak_na=0",
         "+tau_ns=%g" % TAU_NS,

@@ -10,6 +10,7 @@ module porci_model
     input  real  iddq,
     input  logic test,
     input  logic chop,
+    input  logic channel,
     output real  icopy,
     output real  vramp,
     output logic osc
@@ -24,8 +25,10 @@ module porci_model
     real dead_time;     // td, comparator lag and reset pulse, s
     real threshold;     // VTH, V
     real residue;       // ramp level left by the reset, V
-    real gain;          // copy gain
-    real offset;        // fixed copy offset, A
+    real gain;          // copy gain, first channel
+    real offset;        // fixed copy offset, first channel, A
+    real gain_2;        // copy gain, second channel
+    real offset_2;      // fixed copy offset, second channel, A
     real offset_chop;   // copy offset whose sign follows CHOP, A
     real leakage;       // off bypass device current, A
     real tau;           // copy settling time constant, s
@@ -39,6 +42,8 @@ module porci_model
         residue     = 1e-3  * real_plusarg("porci_model", "residue_mv");
         gain        =         real_plusarg("porci_model", "gain");
         offset      = 1e-9  * real_plusarg("porci_model", "offset_na");
+        gain_2      =         real_plusarg("porci_model", "gain_2");
+        offset_2    = 1e-9  * real_plusarg("porci_model", "offset_2_na");
         offset_chop = 1e-9  * real_plusarg("porci_model", "offset_chop_na");
         leakage     = 1e-9  * real_plusarg("porci_model", "leak_na");
         tau         = 1e-9  * real_plusarg("porci_model", "tau_ns");
@@ -53,9 +58,14 @@ module porci_model
     // Settled copy: Icopy = gain (IDDQ - Ileak) + offset +- offset_chop in test
     // mode, none off. The chopped part adds in state 0 and subtracts in state 1.
     // The PMOS cascode can only source current, so the copy never goes negative.
-    function automatic real settled_copy(input real load, input logic mode, input logic state);
+    // Channel 0 is the first channel, with gain and offset, and the single
+    // porci's own. Channel 1 is the second, with gain_2 and offset_2. IDDQ is
+    // the selected domain's.
+    function automatic real settled_copy(input real load, input logic mode, input logic state,
+                                         input logic index);
         real value;
-        value = mode ? gain * (load - leakage) + offset + (state ? -offset_chop : offset_chop) : 0.0;
+        value = index ? gain_2 * (load - leakage) + offset_2 : gain * (load - leakage) + offset;
+        value = mode ? value + (state ? -offset_chop : offset_chop) : 0.0;
         return (value > 0.0) ? value : 0.0;
     endfunction
 
@@ -146,7 +156,7 @@ module porci_model
         i_state    = 0.0;
         v_state    = 0.0;
         #0;
-        i_target   = settled_copy(iddq, test, chop);
+        i_target   = settled_copy(iddq, test, chop, channel);
         mode_state = test;
 
         forever begin
@@ -168,11 +178,11 @@ module porci_model
                         timed_out = 1'b1;
                         disable wait_event;
                     end else begin
-                        @(iddq or test or chop);
+                        @(iddq or test or chop or channel);
                     end
                 end
                 begin
-                    @(iddq or test or chop);
+                    @(iddq or test or chop or channel);
                     disable wait_event;
                 end
             join
@@ -191,7 +201,7 @@ module porci_model
                 t_crossing = now_s();
             end else begin
                 // inputs changed
-                i_target   = settled_copy(iddq, test, chop);
+                i_target   = settled_copy(iddq, test, chop, channel);
                 mode_state = test;
                 if (!test) begin
                     resetting = 1'b0;

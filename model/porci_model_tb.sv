@@ -12,7 +12,8 @@ module porci_model_tb;
     // Run settings
     // -------------------------------------------------------------------------
     // The current comes as +iddq_ua, and the model reads its own plusargs.
-    // CHOP stays in state 0, as in the chain runs compared with.
+    // CHOP stays in state 0 and the channel is the first, the single porci's,
+    // as in the chain runs compared with.
     localparam real SETTLE_NS = 20000.0;
     localparam int  PERIODS   = 200;
 
@@ -24,12 +25,13 @@ module porci_model_tb;
     logic osc;
 
     porci_model model (
-        .iddq  (iddq),
-        .test  (test),
-        .chop  (chop),
-        .icopy (icopy),
-        .vramp (vramp),
-        .osc   (osc)
+        .iddq    (iddq),
+        .test    (test),
+        .chop    (chop),
+        .channel (1'b0),
+        .icopy   (icopy),
+        .vramp   (vramp),
+        .osc     (osc)
     );
 
     // -------------------------------------------------------------------------

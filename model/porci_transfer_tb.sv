@@ -54,12 +54,13 @@ module porci_transfer_tb;
     logic       done;
 
     porci_model model (
-        .iddq  (iddq),
-        .test  (test),
-        .chop  (chop),
-        .icopy (icopy),
-        .vramp (vramp),
-        .osc   (osc)
+        .iddq    (iddq),
+        .test    (test),
+        .chop    (chop),
+        .channel (1'b0),
+        .icopy   (icopy),
+        .vramp   (vramp),
+        .osc     (osc)
     );
 
     porci_conv conv (

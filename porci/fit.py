@@ -183,6 +183,8 @@ FIGURES = [
     ("residue_mv",     "residue",     1e3),
     ("gain",           "gain",        1.0),
     ("offset_na",      "offset",      1e9),
+    ("gain_2",         "gain_2",      1.0),
+    ("offset_2_na",    "offset_2",    1e9),
     ("offset_chop_na", "offset_chop", 1e9),
     ("leak_na",        "leakage",     1e9),
     ("tau_ns",         "tau",         1e9),
@@ -191,7 +193,11 @@ FIGURES = [
 
 @dataclass(frozen=True)
 class ModelFit:
-    """Parameters of model/porci_model.sv in SI units."""
+    """Parameters of model/porci_model.sv in SI units.
+
+    gain and offset belong to the first channel, channel 0, which the single
+    porci has, and gain_2 and offset_2 to the second, channel 1.
+    """
 
     charge:      float
     dead_time:   float
@@ -199,6 +205,8 @@ class ModelFit:
     residue:     float
     gain:        float
     offset:      float
+    gain_2:      float
+    offset_2:    float
     offset_chop: float
     leakage:     float
     tau:         float
@@ -212,29 +220,33 @@ class ModelFit:
         if self.threshold <= self.residue:
             raise ValueError("the threshold must lie above the residue")
 
-    def copy(self, iddq, state=0):
-        """Settled copied current in CHOP state 0 or 1.
+    def copy(self, iddq, state=0, channel=0):
+        """Settled copied current in CHOP state 0 or 1 through channel 0 or 1.
 
         The chopped offset adds in state 0 and subtracts in state 1, and the
         PMOS cascode keeps the copy from going negative.
         """
         if state not in (0, 1):
             raise ValueError("CHOP state %r is neither 0 nor 1" % (state,))
+        if channel not in (0, 1):
+            raise ValueError("channel %r is neither 0 nor 1" % (channel,))
+        gain, offset = (self.gain, self.offset) if channel == 0 else (self.gain_2, self.offset_2)
         chopped = self.offset_chop if state == 0 else -self.offset_chop
-        return max(self.gain * (iddq - self.leakage) + self.offset + chopped, 0.0)
+        return max(gain * (iddq - self.leakage) + offset + chopped, 0.0)
 
-    def frequency(self, iddq, state=0):
-        current = self.copy(iddq, state)
+    def frequency(self, iddq, state=0, channel=0):
+        current = self.copy(iddq, state, channel)
         return current / (self.charge + current * self.dead_time)
 
-    def code(self, window_s, iddq, chopped=False):
+    def code(self, window_s, iddq, chopped=False, channel=0):
         """Periods in a window of window_s seconds, before the code saturates.
 
         A chopped window spends half its time in each CHOP state.
         """
         if chopped:
-            return 0.5 * window_s * (self.frequency(iddq, 0) + self.frequency(iddq, 1))
-        return window_s * self.frequency(iddq)
+            return 0.5 * window_s * (self.frequency(iddq, 0, channel)
+                                     + self.frequency(iddq, 1, channel))
+        return window_s * self.frequency(iddq, 0, channel)
 
     def figures(self):
         return {name: scale * getattr(self, attribute) for name, attribute, scale in FIGURES}

@@ -24,7 +24,8 @@ CURRENTS  = np.array([10e-6, 40e-6])
 
 def fit(**changes):
     values = dict(charge=CHARGE, dead_time=DEAD_TIME, threshold=0.6, residue=-4e-3,
-                  gain=0.999, offset=5e-9, offset_chop=40e-9, leakage=20e-9, tau=300e-9)
+                  gain=0.999, offset=5e-9, gain_2=0.98, offset_2=-30e-9, offset_chop=40e-9,
+                  leakage=20e-9, tau=300e-9)
     values.update(changes)
     return ModelFit(**values)
 
@@ -222,6 +223,23 @@ def test_chopped_offset_adds_in_state_0_and_subtracts_in_state_1():
         model.copy(20e-6, 2)
 
 
+def test_each_channel_has_its_own_gain_and_offset():
+    model = fit()
+    assert model.copy(20e-6, 0, 0) == pytest.approx(0.999 * (20e-6 - 20e-9) + 5e-9 + 40e-9)
+    assert model.copy(20e-6, 1, 1) == pytest.approx(0.98 * (20e-6 - 20e-9) - 30e-9 - 40e-9)
+    assert model.copy(20e-6) == model.copy(20e-6, 0, 0)
+    assert model.frequency(20e-6, 0, 1) < model.frequency(20e-6, 0, 0)
+    assert model.code(8e-6, 20e-6, channel=1) == pytest.approx(8e-6 * model.frequency(20e-6, 0, 1))
+    with pytest.raises(ValueError):
+        model.copy(20e-6, 0, 2)
+
+
+def test_second_channel_leaves_the_first_alone():
+    first = fit(gain_2=0.5, offset_2=1e-6)
+    assert first.code(8e-6, 20e-6, chopped=True) == fit().code(8e-6, 20e-6, chopped=True)
+    assert first.code(8e-6, 20e-6, chopped=True, channel=1) < first.code(8e-6, 20e-6, chopped=True)
+
+
 def test_chopped_code_is_the_mean_of_both_states():
     model = fit(offset_chop=2e-6)
     plain = model.code(8e-6, 20e-6)
@@ -268,7 +286,7 @@ def test_impossible_parameters_fail(changes):
         fit(**changes)
 
 
-@pytest.mark.parametrize("name", ["leak_na", "offset_chop_na"])
+@pytest.mark.parametrize("name", ["leak_na", "offset_chop_na", "gain_2", "offset_2_na"])
 def test_missing_figure_fails(name):
     figures = fit().figures()
     del figures[name]

@@ -22,7 +22,8 @@ WINDOW = 64 * 125e-9
 
 def corner_fit(charge, dead_time):
     return ModelFit(charge=charge, dead_time=dead_time, threshold=0.6, residue=-4e-3,
-                    gain=1.0, offset=0.0, offset_chop=0.0, leakage=0.0, tau=480e-9)
+                    gain=1.0, offset=0.0, gain_2=1.0, offset_2=0.0, offset_chop=0.0,
+                    leakage=0.0, tau=480e-9)
 
 
 # Charge and dead time of a slow, a typical and a fast oscillator

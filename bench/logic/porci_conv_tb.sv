@@ -48,12 +48,13 @@ module porci_conv_tb;
     logic       chop;
 
     porci_model model (
-        .iddq  (iddq),
-        .test  (test),
-        .chop  (chop),
-        .icopy (icopy),
-        .vramp (vramp),
-        .osc   (osc)
+        .iddq    (iddq),
+        .test    (test),
+        .chop    (chop),
+        .channel (1'b0),
+        .icopy   (icopy),
+        .vramp   (vramp),
+        .osc     (osc)
     );
 
     porci_conv dut (
