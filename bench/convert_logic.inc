@@ -12,9 +12,12 @@
 ABRIDGE [CLK OSC RST START HIGH 0] [dclk dosc drst dstart dhigh dlow] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-* din = {clk, osc, rst_n, start, short_win, chop_en, limit}, limit = 30
-ACONV  [dclk dosc drst dstart dhigh dhigh dlow dlow dlow dlow dlow dhigh dhigh dhigh dhigh dlow]
-+      [dchop ddone dflag dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] porci_conv_cosim
+* din = {clk, osc, rst_n, start, short_win, chop_en, test, sel, limit}, limit = 30.
+* The single porci holds test low and sel at zero, and its TEST stays a pin.
+ACONV  [dclk dosc drst dstart dhigh dhigh dlow dlow dlow
++       dlow dlow dlow dlow dlow dhigh dhigh dhigh dhigh dlow]
++      [dtest3 dtest2 dtest1 dtest0 dchop ddone dflag dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++      porci_conv_cosim
 .model porci_conv_cosim d_cosim simulation="ivlng" delay=0.1n
 +      sim_args=["porci_conv_cosim.vvp"]
 

@@ -27,11 +27,12 @@ BENCH   = os.path.join("bench", "logic")
 # Model parameters
 # ------------------------------------------------------------------------------
 # VTH sets only the model's ramp capacitance, since Q is given. The copy
-# settles in 300 ns and has no error but for the offset suite's chopped
-# offset of 1 uA, near the chopper's 3-sigma toggle step, which makes the
-# CHOP states of each conversion show in its code. The second channel
-# copies 20% low with 0.5 uA of offset, and every suite converts the first
-# channel alone, as the single porci does.
+# settles in 300 ns and has no error but for the chopped offset of 1 uA in
+# the offset and select suites, near the chopper's 3-sigma toggle step,
+# which makes the CHOP states of each conversion show in its code. The
+# second channel copies 20% low with 0.5 uA of offset, so the select suite
+# shows in each code which channel it converted. The other suites convert
+# the first channel alone, as the single porci does.
 THRESHOLD_V   = 0.6
 TAU_NS        = 300
 CHOPPED_NA    = 1000
@@ -43,6 +44,7 @@ SUITES = [
     ("nominal", NOMINAL_CHARGE, NOMINAL_DEAD_TIME, 0),
     ("fast",    FAST_CHARGE,    FAST_DEAD_TIME,    0),
     ("offset",  NOMINAL_CHARGE, NOMINAL_DEAD_TIME, CHOPPED_NA),
+    ("select",  NOMINAL_CHARGE, NOMINAL_DEAD_TIME, CHOPPED_NA),
 ]
 MODES = (0, 1)
 
@@ -132,6 +134,8 @@ def main():
     print("reset_conversions_short = %d" % found["conversions_short"])
     print("reset_conversions_long = %d" % found["conversions_long"])
     print("reset_conversions_chopped = %d" % found["conversions_chopped"])
+    print("reset_conversions_settled = %d" % found["conversions_settled"])
+    print("reset_select_changes = %d" % found["select_changes"])
     print("unknown_outputs = %d" % found["unknown_outputs"])
 
 

@@ -50,10 +50,12 @@ set_false_path -hold -from [get_ports rst_n]
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-# start is synchronised (CDC-START), and limit, short_win and chop_en are
-# held steady during a conversion (STATIC). They still get a budget against
-# clk. chop has no logic after its flop (CDC-CHOP).
-set data_inputs [get_ports {start short_win chop_en limit[*]}]
+# start is synchronised (CDC-START), test and sel are synchronised while
+# idle (CDC-SELECT) and read straight at a start, and limit, short_win and
+# chop_en are held steady during a conversion (STATIC). They still get a
+# budget against clk. chop and test_out have no logic after their flops
+# (CDC-CHOP, CDC-TEST).
+set data_inputs [get_ports {start short_win chop_en test sel[*] limit[*]}]
 set outputs     [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs

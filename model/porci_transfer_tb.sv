@@ -69,12 +69,15 @@ module porci_transfer_tb;
         .start     (start),
         .short_win (window == 64),
         .chop_en   (1'b1),
+        .test      (1'b0),
+        .sel       (2'b00),
         .osc       (osc),
         .limit     (10'd1023),
         .code      (code),
         .flag      (flag),
         .done      (done),
-        .chop      (chop)
+        .chop      (chop),
+        .test_out  ()
     );
 
     initial begin

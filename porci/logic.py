@@ -6,7 +6,7 @@ import re
 
 BENCH_COUNTS = ("cases", "failures")
 RESET_COUNTS = ("edges_checked", "conversions_short", "conversions_long", "conversions_chopped",
-                "unknown_outputs")
+                "conversions_settled", "select_changes", "unknown_outputs")
 
 
 class LogicError(RuntimeError):
@@ -57,7 +57,11 @@ def bench_counts(text, returncode=0):
 
 
 def reset_counts(text, returncode=0):
-    """Unknown output bits of porci_conv_reset_tb, which must reach a conversion on each window and in each mode."""
+    """Unknown output bits of porci_conv_reset_tb.
+
+    The run must reach a conversion on each window, in each mode and after a
+    settle phase, and move test_out.
+    """
     found = counts(text, RESET_COUNTS, returncode)
     if found["edges_checked"] == 0:
         raise LogicError("no clk edge was checked")
@@ -71,4 +75,10 @@ def reset_counts(text, returncode=0):
                         ("plain", total - found["conversions_chopped"])):
         if count == 0:
             raise LogicError("no %s conversion finished after reset" % mode)
+    if found["conversions_settled"] > total:
+        raise LogicError("%d settled conversions of %d" % (found["conversions_settled"], total))
+    if found["conversions_settled"] == 0:
+        raise LogicError("no conversion after a settle phase finished after reset")
+    if found["select_changes"] == 0:
+        raise LogicError("test_out never changed after reset")
     return found

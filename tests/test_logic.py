@@ -52,6 +52,8 @@ def test_known_reset_output_gives_its_counts():
         "conversions_short": 10,
         "conversions_long": 4,
         "conversions_chopped": 6,
+        "conversions_settled": 5,
+        "select_changes": 23,
         "unknown_outputs": 71,
     }
 
@@ -152,6 +154,26 @@ def test_reset_run_without_a_conversion_in_a_mode_fails(chopped, mode):
     text = RESET.replace("conversions_chopped = 6", "conversions_chopped = " + chopped)
     with pytest.raises(LogicError, match=mode):
         reset_counts(text)
+
+
+def test_reset_run_without_a_settled_conversion_fails():
+    with pytest.raises(LogicError, match="settle"):
+        reset_counts(RESET.replace("conversions_settled = 5", "conversions_settled = 0"))
+
+
+def test_more_settled_conversions_than_conversions_fail():
+    with pytest.raises(LogicError, match="15 settled"):
+        reset_counts(RESET.replace("conversions_settled = 5", "conversions_settled = 15"))
+
+
+def test_reset_run_that_never_moved_test_out_fails():
+    with pytest.raises(LogicError, match="test_out"):
+        reset_counts(RESET.replace("select_changes = 23", "select_changes = 0"))
+
+
+def test_missing_settled_count_fails():
+    with pytest.raises(LogicError, match="conversions_settled"):
+        reset_counts(RESET.replace("conversions_settled = 5\n", ""))
 
 
 def test_more_chopped_conversions_than_conversions_fail():

@@ -26,6 +26,8 @@ module porci_conv_reset_tb;
     logic       start     = 1'bx;
     logic       short_win = 1'bx;
     logic       chop_en   = 1'bx;
+    logic       select    = 1'bx;
+    logic [1:0] sel       = 'x;
     logic       osc_pin   = 1'bx;
     logic [9:0] limit     = 'x;
     logic       test      = 1'b1;
@@ -37,7 +39,9 @@ module porci_conv_reset_tb;
     logic       flag;
     logic       done;
     logic       chop;
+    logic [3:0] test_out;
 
+    // The model is the single porci, with its own TEST and the first channel
     porci_model model (
         .iddq    (iddq),
         .test    (test),
@@ -54,12 +58,15 @@ module porci_conv_reset_tb;
         .start     (start),
         .short_win (short_win),
         .chop_en   (chop_en),
+        .test      (select),
+        .sel       (sel),
         .osc       (osc_pin),
         .limit     (limit),
         .code      (code),
         .flag      (flag),
         .done      (done),
-        .chop      (chop)
+        .chop      (chop),
+        .test_out  (test_out)
     );
 
     // -------------------------------------------------------------------------
@@ -97,6 +104,9 @@ module porci_conv_reset_tb;
     int   conversions_short   = 0;
     int   conversions_long    = 0;
     int   conversions_chopped = 0;
+    int   conversions_settled = 0;
+    int   select_changes      = 0;
+    logic settled             = 1'b0;
 
     always @(clk) begin
         if (checking) begin
@@ -110,13 +120,25 @@ module porci_conv_reset_tb;
                 unknown_outputs = unknown_outputs + 1;
             if (chop !== 1'b0 && chop !== 1'b1)
                 unknown_outputs = unknown_outputs + 1;
+            foreach (test_out[i])
+                if (test_out[i] !== 1'b0 && test_out[i] !== 1'b1)
+                    unknown_outputs = unknown_outputs + 1;
         end
     end
+
+    // A settle phase that ends opens a window, which a reset may still cut
+    always @(negedge dut.settle) if (rst_n === 1'b1 && dut.busy === 1'b1) settled = 1'b1;
+
+    always @(negedge rst_n) settled = 1'b0;
+
+    always @(test_out) if (checking && rst_n === 1'b1) select_changes = select_changes + 1;
 
     always @(posedge done) begin
         if (dut.window_short) conversions_short = conversions_short + 1;
         else                  conversions_long  = conversions_long  + 1;
         if (dut.window_chop)  conversions_chopped = conversions_chopped + 1;
+        if (settled)          conversions_settled = conversions_settled + 1;
+        settled = 1'b0;
     end
 
     initial begin
@@ -136,6 +158,8 @@ module porci_conv_reset_tb;
             start     = unknown_or_random();
             short_win = unknown_or_random();
             chop_en   = unknown_or_random();
+            select    = unknown_or_random();
+            sel       = {unknown_or_random(), unknown_or_random()};
             osc_pin   = unknown_or_random();
             foreach (limit[i])
                 limit[i] = unknown_or_random();
@@ -145,7 +169,8 @@ module porci_conv_reset_tb;
     // OSC from the model once the inputs are valid
     always @(osc) if (valid) osc_pin = osc;
 
-    // Valid inputs: start toggled at random, window, mode and limit at random
+    // Valid inputs: start toggled at random, window, mode and limit at random,
+    // and half the starts raised together with a new select
     always begin
         #(period_ns * (1 + draw(START_SPAN)) + period_ns / 4.0);
         if (valid) begin
@@ -154,7 +179,19 @@ module porci_conv_reset_tb;
                 short_win = draw(2);
                 chop_en   = draw(2);
                 limit     = draw(1024);
+            end else if (draw(2)) begin
+                select = draw(4) != 0;
+                sel    = draw(4);
             end
+        end
+    end
+
+    // Select changed at random times as well, inside windows too
+    always begin
+        #(period_ns * (1 + draw(2 * START_SPAN)) + period_ns * draw(100) / 100.0);
+        if (valid) begin
+            select = draw(4) != 0;
+            sel    = draw(4);
         end
     end
 
@@ -181,6 +218,8 @@ module porci_conv_reset_tb;
             start     = draw(2);
             short_win = draw(2);
             chop_en   = draw(2);
+            select    = draw(2);
+            sel       = draw(4);
             limit     = draw(1024);
             osc_pin   = osc;
             valid     = 1'b1;
@@ -192,6 +231,8 @@ module porci_conv_reset_tb;
         $display("conversions_short = %0d", conversions_short);
         $display("conversions_long = %0d", conversions_long);
         $display("conversions_chopped = %0d", conversions_chopped);
+        $display("conversions_settled = %0d", conversions_settled);
+        $display("select_changes = %0d", select_changes);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

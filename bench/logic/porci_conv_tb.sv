@@ -15,6 +15,7 @@ module porci_conv_tb;
     localparam int  WINDOW_SHORT = 64;
     localparam int  CODE_MAX     = 1023;
     localparam int  SYNC_CYCLES  = 2;
+    localparam int  SETTLE       = 64;
     localparam int  LATE_CYCLES  = 16;
     localparam int  HISTORY      = 4096;
     localparam real SETTLE_TAUS  = 10.0;
@@ -25,8 +26,12 @@ module porci_conv_tb;
     // -------------------------------------------------------------------------
     // +suite names the cases and +chop_en the mode they convert in. The
     // transfer checked against is read from the model's own parameters.
+    // With dual set, as in the select suite, the model stands for porci_dual,
+    // whose first and second channels take their TEST from test_out[0] and
+    // test_out[1], and test_out[2] and test_out[3] have no channel.
     string suite;
     logic  chop_mode;
+    logic  dual = 1'b0;
 
     // -------------------------------------------------------------------------
     // Model and converter
@@ -38,6 +43,8 @@ module porci_conv_tb;
     logic       chop_en   = 1'b0;
     logic [9:0] limit     = '0;
     logic       test      = 1'b1;
+    logic       select    = 1'b0;
+    logic [1:0] sel       = 2'b00;
     real        iddq      = 0.0;
     real        icopy;
     real        vramp;
@@ -46,12 +53,19 @@ module porci_conv_tb;
     logic       flag;
     logic       done;
     logic       chop;
+    logic [3:0] test_out;
+    logic       model_test;
+    logic       model_channel;
+
+    // test is the single porci's own TEST pin, and select drives porci_conv's test
+    assign model_test    = dual ? (test_out[0] | test_out[1]) : test;
+    assign model_channel = dual & test_out[1];
 
     porci_model model (
         .iddq    (iddq),
-        .test    (test),
+        .test    (model_test),
         .chop    (chop),
-        .channel (1'b0),
+        .channel (model_channel),
         .icopy   (icopy),
         .vramp   (vramp),
         .osc     (osc)
@@ -63,12 +77,15 @@ module porci_conv_tb;
         .start     (start),
         .short_win (short_win),
         .chop_en   (chop_en),
+        .test      (select),
+        .sel       (sel),
         .osc       (osc),
         .limit     (limit),
         .code      (code),
         .flag      (flag),
         .done      (done),
-        .chop      (chop)
+        .chop      (chop),
+        .test_out  (test_out)
     );
 
     // -------------------------------------------------------------------------
@@ -79,35 +96,47 @@ module porci_conv_tb;
     always #(period_ns / 2.0) clk = ~clk;
 
     // -------------------------------------------------------------------------
-    // OSC edges and CHOP at each clk edge
+    // OSC edges, CHOP and test_out at each clk edge
     // -------------------------------------------------------------------------
     // The OSC count is updated as a nonblocking assignment, so an OSC edge at
     // the very time of a clk edge is recorded after it, as the converter's
-    // first synchroniser flop samples it. CHOP is recorded as it stood before
-    // the edge, and every change of it is counted, so a pulse shorter than a
-    // cycle shows as well.
-    int   osc_count   = 0;
-    int   clk_count   = 0;
-    int   done_edge   = -1;
-    int   chop_toggle = 0;
-    int   osc_at    [HISTORY];
-    real  time_at   [HISTORY];
-    logic chop_at   [HISTORY];
-    int   toggle_at [HISTORY];
+    // first synchroniser flop samples it. CHOP and test_out are recorded as
+    // they stood before the edge, and every change of them is counted, so a
+    // pulse shorter than a cycle shows as well.
+    int         osc_count      = 0;
+    int         clk_count      = 0;
+    int         done_edge      = -1;
+    int         chop_toggle    = 0;
+    int         select_changes = 0;
+    logic [3:0] done_select;
+    int         osc_at        [HISTORY];
+    real        time_at       [HISTORY];
+    logic       chop_at       [HISTORY];
+    int         toggle_at     [HISTORY];
+    logic [3:0] select_at     [HISTORY];
+    int         changes_at    [HISTORY];
 
     always @(posedge osc) osc_count <= osc_count + 1;
 
     always @(chop) chop_toggle = chop_toggle + 1;
 
+    always @(test_out) select_changes = select_changes + 1;
+
     always @(posedge clk) begin
-        clk_count                      = clk_count + 1;
-        osc_at[clk_count % HISTORY]    = osc_count;
-        time_at[clk_count % HISTORY]   = $realtime;
-        chop_at[clk_count % HISTORY]   = chop;
-        toggle_at[clk_count % HISTORY] = chop_toggle;
+        clk_count                       = clk_count + 1;
+        osc_at[clk_count % HISTORY]     = osc_count;
+        time_at[clk_count % HISTORY]    = $realtime;
+        chop_at[clk_count % HISTORY]    = chop;
+        toggle_at[clk_count % HISTORY]  = chop_toggle;
+        select_at[clk_count % HISTORY]  = test_out;
+        changes_at[clk_count % HISTORY] = select_changes;
     end
 
-    always @(posedge done) done_edge = clk_count;
+    // test_out cannot change at the edge that raises done
+    always @(posedge done) begin
+        done_edge   = clk_count;
+        done_select = test_out;
+    end
 
     initial begin
         #(WATCHDOG_NS);
@@ -182,17 +211,35 @@ module porci_conv_tb;
     // -------------------------------------------------------------------------
     // Conversion checks
     // -------------------------------------------------------------------------
-    int   first_edge;
-    logic chopped;
-    int   code_read;
-    logic flag_read;
+    // started is the edge that first samples start, and first_edge the edge
+    // that opens the counted window, SETTLE + SYNC_CYCLES later when the start
+    // runs a settle phase. changes_seen counts the test_out changes up to the
+    // last window, so a change after it makes the next start settle.
+    int         started;
+    int         first_edge;
+    logic       chopped;
+    logic       settling;
+    logic [3:0] start_select;
+    int         changes_seen;
+    int         code_read;
+    logic       flag_read;
 
-    // Settled copy in CHOP state 0 or 1, from the model's own parameters
+    function automatic logic [3:0] domain_decode(input logic enable, input logic [1:0] index);
+        return enable ? 4'b0001 << index : 4'b0000;
+    endfunction
+
+    // Settled copy in CHOP state 0 or 1, from the model's own parameters, on
+    // the channel that test_out selected at done in the select suite
     function automatic real settled_copy(input logic state);
-        real value;
-        value = model.gain * (iddq - model.leakage) + model.offset
-              + (state ? -model.offset_chop : model.offset_chop);
-        return (test && value > 0.0) ? value : 0.0;
+        real  value;
+        logic on;
+        logic second;
+        on     = dual ? (done_select[0] | done_select[1]) : test;
+        second = dual & done_select[1];
+        value  = second ? model.gain_2 * (iddq - model.leakage) + model.offset_2
+                        : model.gain * (iddq - model.leakage) + model.offset;
+        value  = value + (state ? -model.offset_chop : model.offset_chop);
+        return (on && value > 0.0) ? value : 0.0;
     endfunction
 
     function automatic real frequency(input logic state);
@@ -201,13 +248,28 @@ module porci_conv_tb;
         return current / (model.charge + current * model.dead_time);
     endfunction
 
-    // Start sampled high first at the next clk edge, which opens the window.
-    // chop_en is taken with it.
+    // Start sampled high first at the next clk edge, which opens the window
+    // unless the start settles first. chop_en, test and sel are taken with it.
+    task automatic mark_start();
+        start        = 1'b1;
+        started      = clk_count + 1;
+        chopped      = chop_en;
+        start_select = domain_decode(select, sel);
+        settling     = (select_changes != changes_seen) || (start_select !== test_out);
+        first_edge   = started + (settling ? SETTLE + SYNC_CYCLES : 0);
+    endtask
+
     task automatic raise_start();
         step();
-        start      = 1'b1;
-        first_edge = clk_count + 1;
-        chopped    = chop_en;
+        mark_start();
+    endtask
+
+    // A start raised together with a new select
+    task automatic raise_start_selecting(input logic enable, input logic [1:0] index);
+        step();
+        select = enable;
+        sel    = index;
+        mark_start();
     endtask
 
     // chop must rise at the clk edge a quarter of the window after it opened
@@ -223,11 +285,11 @@ module porci_conv_tb;
         rise    = first_edge + window / 4;
         fall    = first_edge + 3 * window / 4;
         wanted  = chopped ? 2 : 0;
-        toggles = chop_toggle - toggle_at[first_edge % HISTORY];
+        toggles = chop_toggle - toggle_at[started % HISTORY];
         if (toggles != wanted)
-            miss($sformatf("chop changed %0d times from the opening to done, %0d expected",
+            miss($sformatf("chop changed %0d times from the start to done, %0d expected",
                            toggles, wanted));
-        for (int edge_at = first_edge; edge_at <= done_edge; edge_at++) begin
+        for (int edge_at = started; edge_at <= done_edge; edge_at++) begin
             if (chop_at[edge_at % HISTORY] !== (chopped && edge_at > rise && edge_at <= fall)) begin
                 if (chopped)
                     miss($sformatf("chop %b in cycle %0d of the window, high in cycles %0d to %0d expected",
@@ -241,8 +303,28 @@ module porci_conv_tb;
         end
     endtask
 
-    // Start is taken two edges after the window opens, and done, code and
-    // flag of the conversion come SYNC_CYCLES after the window closes.
+    // test_out must take the select given with the start by the edge that
+    // takes the start, and hold it to done
+    task automatic check_select();
+        int taken;
+        taken = started + SYNC_CYCLES;
+        if (done_select !== start_select)
+            miss($sformatf("test_out %b at done, %b selected with the start", done_select, start_select));
+        for (int edge_at = taken + 1; edge_at <= done_edge; edge_at++) begin
+            if (select_at[edge_at % HISTORY] !== done_select) begin
+                miss($sformatf("test_out %b %0d cycles after the start was taken, %b at done",
+                               select_at[edge_at % HISTORY], edge_at - taken, done_select));
+                return;
+            end
+        end
+        if (changes_at[done_edge % HISTORY] != changes_at[(taken + 1) % HISTORY])
+            miss("test_out changed between the start and done");
+        changes_seen = changes_at[done_edge % HISTORY];
+    endtask
+
+    // Start is taken two edges after it is first sampled, which opens the
+    // window unless a settle phase comes first, and done, code and flag of
+    // the conversion come SYNC_CYCLES after the window closes.
     task automatic check_conversion(input int window);
         int  due;
         int  edges;
@@ -254,13 +336,17 @@ module porci_conv_tb;
 
         due = first_edge + window + SYNC_CYCLES;
 
-        // outputs cleared when the start is taken
+        // outputs cleared when the start is taken, and through a settle phase
         if (clk_count <= first_edge + SYNC_CYCLES) begin
-            while (clk_count < first_edge + SYNC_CYCLES)
+            while (clk_count < first_edge + SYNC_CYCLES) begin
                 step();
-            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
-                miss($sformatf("code %0d, flag %b, done %b, chop %b when the start was taken",
-                               code, flag, done, chop));
+                if (clk_count >= started + SYNC_CYCLES
+                        && (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)) begin
+                    miss($sformatf("code %0d, flag %b, done %b, chop %b %0d cycles after the start was taken",
+                                   code, flag, done, chop, clk_count - started - SYNC_CYCLES));
+                    break;
+                end
+            end
         end
 
         // done
@@ -274,8 +360,8 @@ module porci_conv_tb;
             return;
         end
         if (done_edge != due)
-            miss($sformatf("done rose %0d cycles after the window opened, %0d expected",
-                           done_edge - first_edge, window + SYNC_CYCLES));
+            miss($sformatf("done rose %0d cycles after the start was first sampled, %0d expected",
+                           done_edge - started, due - started));
         while (clk_count < done_edge)
             step();
         // Icarus 13 takes the branch of if ($isunknown(...)) even when it
@@ -286,6 +372,7 @@ module porci_conv_tb;
         flag_read = flag;
 
         check_chop(window);
+        check_select();
 
         // OSC edges and the transfer over the intended window, half of it in
         // each CHOP state when chopped
@@ -304,9 +391,9 @@ module porci_conv_tb;
             miss($sformatf("code %0d with %0d OSC edges, %0d expected", code_read, edges, CODE_MAX));
         if (flag_read !== (code_read > limit))
             miss($sformatf("flag %b with code %0d and limit %0d", flag_read, code_read, limit));
-        $display("conversion %s: window %0d, clk %.3f MHz, chop_en %b, copy %.3f uA, code %0d, edges %0d, transfer %.2f, limit %0d, flag %b",
-                 case_name, window, 1e-6 * window / span_s, chopped, 1e6 * current, code_read, edges,
-                 expected, limit, flag_read);
+        $display("conversion %s: window %0d, clk %.3f MHz, chop_en %b, test_out %b, settle %0d, copy %.3f uA, code %0d, edges %0d, transfer %.2f, limit %0d, flag %b",
+                 case_name, window, 1e-6 * window / span_s, chopped, done_select,
+                 settling ? SETTLE : 0, 1e6 * current, code_read, edges, expected, limit, flag_read);
     endtask
 
     // done, code and flag must hold, and chop stay low, until the next start is taken
@@ -332,19 +419,33 @@ module porci_conv_tb;
         check_conversion(window);
     endtask
 
+    // One conversion from a start raised together with test and sel
+    task automatic convert_selecting(input int window, input int limit_value, input logic enable,
+                                     input logic [1:0] index);
+        set_inputs(window, limit_value);
+        raise_start_selecting(enable, index);
+        wait_cycles(2);
+        start = 1'b0;
+        check_conversion(window);
+    endtask
+
+    // Reset clears the settle mark with test_out, so only changes after the
+    // release count
     task automatic reset_pulse(input int count);
         step();
         rst_n = 1'b0;
         #1;
-        if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
-            miss($sformatf("code %0d, flag %b, done %b, chop %b 1 ns after rst_n fell",
-                           code, flag, done, chop));
+        if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0 || test_out !== 4'b0000)
+            miss($sformatf("code %0d, flag %b, done %b, chop %b, test_out %b 1 ns after rst_n fell",
+                           code, flag, done, chop, test_out));
         for (int i = 0; i < count; i++) begin
             step();
-            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0)
-                miss($sformatf("code %0d, flag %b, done %b, chop %b during reset", code, flag, done, chop));
+            if (code !== 10'd0 || flag !== 1'b0 || done !== 1'b0 || chop !== 1'b0 || test_out !== 4'b0000)
+                miss($sformatf("code %0d, flag %b, done %b, chop %b, test_out %b during reset",
+                               code, flag, done, chop, test_out));
         end
-        rst_n = 1'b1;
+        rst_n        = 1'b1;
+        changes_seen = select_changes;
     endtask
 
     // Nothing may change while no conversion runs
@@ -376,10 +477,7 @@ module porci_conv_tb;
         set_load(current, 1'b1);
         set_inputs(WINDOW_SHORT, 30);
         reset_pulse(4);
-        step();
-        start      = 1'b1;
-        first_edge = clk_count + 1;
-        chopped    = chop_en;
+        raise_start();
         wait_cycles(2);
         start = 1'b0;
         check_conversion(WINDOW_SHORT);
@@ -451,7 +549,6 @@ module porci_conv_tb;
         while (clk_count < opened + 40)
             step();
         start = 1'b1;
-        first_edge = opened;
         check_conversion(WINDOW_SHORT);
         hold(WINDOW_SHORT + LATE_CYCLES);
         start = 1'b0;
@@ -574,6 +671,195 @@ module porci_conv_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Cases of the domain select
+    // -------------------------------------------------------------------------
+    // The second channel copies with a gain and offset of its own, so a window
+    // on the wrong channel, or across both, misses the transfer. While no
+    // conversion runs, test_out follows test and sel one cycle after the two
+    // synchroniser flops, and two cycles later after done, since the
+    // synchroniser holds through a window.
+    localparam int FOLLOW_IDLE = SYNC_CYCLES + 1;
+    localparam int FOLLOW_DONE = 2 * SYNC_CYCLES + 1;
+
+    task automatic expect_select(input logic [3:0] wanted, input int cycles, input string cause);
+        int waited;
+        for (waited = 0; waited < cycles && test_out !== wanted; waited++)
+            step();
+        if (test_out !== wanted)
+            miss($sformatf("test_out %b, not %b, %0d cycles after %s", test_out, wanted, cycles, cause));
+    endtask
+
+    task automatic follow_select(input logic enable, input logic [1:0] index);
+        step();
+        select = enable;
+        sel    = index;
+        expect_select(domain_decode(enable, index), FOLLOW_IDLE, "test and sel were set");
+    endtask
+
+    task automatic expect_settle(input logic wanted);
+        if (settling != wanted)
+            miss($sformatf("the case's start %s, against its purpose",
+                           settling ? "settled" : "did not settle"));
+    endtask
+
+    task automatic select_cases();
+        int changes;
+        dual = 1'b1;
+
+        // selected while idle, then again with the same select
+        begin_case("select_first_domain_while_idle");
+        set_load(20e-6, 1'b1);
+        follow_select(1'b1, 2'd0);
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b1);
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b0);
+        end_case();
+
+        // start raised together with a new sel, both ways, both windows
+        begin_case("select_start_with_new_sel");
+        convert_selecting(WINDOW_SHORT, 30, 1'b1, 2'd1);
+        expect_settle(1'b1);
+        convert_selecting(WINDOW_LONG, 400, 1'b1, 2'd0);
+        expect_settle(1'b1);
+        convert_selecting(WINDOW_LONG, 400, 1'b1, 2'd1);
+        expect_settle(1'b1);
+        convert_selecting(WINDOW_SHORT, 30, 1'b1, 2'd1);
+        expect_settle(1'b0);
+        end_case();
+
+        // The select is read from the pins when the start is taken, so a sel
+        // that the synchroniser has not passed yet is still taken with it.
+        begin_case("select_sel_one_cycle_after_start");
+        set_inputs(WINDOW_SHORT, 30);
+        raise_start();
+        step();
+        sel          = 2'd0;
+        start_select = domain_decode(select, sel);
+        settling     = 1'b1;
+        first_edge   = started + SETTLE + SYNC_CYCLES;
+        step();
+        start = 1'b0;
+        check_conversion(WINDOW_SHORT);
+        end_case();
+
+        begin_case("select_start_with_new_sel_50ua");
+        set_load(50e-6, 1'b1);
+        convert_selecting(WINDOW_SHORT, 30, 1'b1, 2'd1);
+        expect_settle(1'b1);
+        convert_selecting(WINDOW_SHORT, 30, 1'b1, 2'd0);
+        expect_settle(1'b1);
+        end_case();
+
+        // a change long before the start still settles it
+        begin_case("select_changed_long_before_start");
+        set_load(20e-6, 1'b1);
+        follow_select(1'b1, 2'd1);
+        wait_cycles(4 * SETTLE);
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b1);
+        end_case();
+
+        // sel changed inside a window acts only after done
+        begin_case("select_sel_change_during_window");
+        set_inputs(WINDOW_LONG, 400);
+        raise_start();
+        wait_cycles(2);
+        start = 1'b0;
+        while (clk_count < first_edge + WINDOW_LONG / 4)
+            step();
+        sel = 2'd0;
+        check_conversion(WINDOW_LONG);
+        expect_settle(1'b0);
+        expect_select(4'b0001, FOLLOW_DONE, "done");
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b1);
+        end_case();
+
+        // and inside a settle phase
+        begin_case("select_sel_change_during_settle");
+        set_inputs(WINDOW_SHORT, 30);
+        raise_start_selecting(1'b1, 2'd1);
+        wait_cycles(2);
+        start = 1'b0;
+        wait_cycles(SETTLE / 2);
+        sel = 2'd0;
+        check_conversion(WINDOW_SHORT);
+        expect_settle(1'b1);
+        expect_select(4'b0001, FOLLOW_DONE, "done");
+        end_case();
+
+        // test changed inside a window acts only after done
+        begin_case("select_test_change_during_window");
+        set_inputs(WINDOW_SHORT, 30);
+        raise_start();
+        wait_cycles(2);
+        start = 1'b0;
+        while (clk_count < first_edge + WINDOW_SHORT / 2)
+            step();
+        select = 1'b0;
+        check_conversion(WINDOW_SHORT);
+        expect_select(4'b0000, FOLLOW_DONE, "done");
+        convert(WINDOW_SHORT, 0);
+        expect_settle(1'b1);
+        end_case();
+
+        // test low keeps every test_out low, whatever sel
+        begin_case("select_test_low");
+        follow_select(1'b1, 2'd1);
+        follow_select(1'b0, 2'd1);
+        changes = select_changes;
+        for (int index = 0; index < 4; index++) begin
+            follow_select(1'b0, 2'(index));
+            convert_selecting(WINDOW_SHORT, 0, 1'b0, 2'(3 - index));
+        end
+        if (select_changes != changes)
+            miss($sformatf("test_out changed %0d times with test low", select_changes - changes));
+        end_case();
+
+        // the two domains that porci_dual does not build convert no channel
+        begin_case("select_unbuilt_domains");
+        convert_selecting(WINDOW_SHORT, 0, 1'b1, 2'd2);
+        expect_settle(1'b1);
+        convert_selecting(WINDOW_SHORT, 0, 1'b1, 2'd3);
+        expect_settle(1'b1);
+        end_case();
+
+        // reset clears test_out, in a settle phase or with a domain selected,
+        // and the first start after it settles again
+        begin_case("select_reset_clears");
+        follow_select(1'b1, 2'd1);
+        set_inputs(WINDOW_SHORT, 30);
+        raise_start_selecting(1'b1, 2'd0);
+        wait_cycles(2);
+        start = 1'b0;
+        wait_cycles(SETTLE / 2);
+        reset_pulse(4);
+        expect_select(4'b0001, SYNC_CYCLES + FOLLOW_IDLE, "the release of rst_n");
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b1);
+        follow_select(1'b1, 2'd1);
+        reset_pulse(4);
+        expect_select(4'b0010, SYNC_CYCLES + FOLLOW_IDLE, "the release of rst_n");
+        convert(WINDOW_SHORT, 30);
+        expect_settle(1'b1);
+        end_case();
+
+        // settle phase at both ends of the clock range
+        set_clock(10.0);
+        begin_case("select_start_with_new_sel_10mhz");
+        convert_selecting(WINDOW_LONG, 400, 1'b1, 2'd0);
+        expect_settle(1'b1);
+        end_case();
+
+        set_clock(1.0);
+        begin_case("select_start_with_new_sel_1mhz");
+        convert_selecting(WINDOW_SHORT, 30, 1'b1, 2'd1);
+        expect_settle(1'b1);
+        end_case();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Run
     // -------------------------------------------------------------------------
     initial begin
@@ -588,7 +874,8 @@ module porci_conv_tb;
         #1;
         rst_n = 1'b0;
         wait_cycles(8);
-        rst_n = 1'b1;
+        rst_n        = 1'b1;
+        changes_seen = select_changes;
         wait_cycles(4);
 
         if (suite == "nominal")
@@ -597,6 +884,8 @@ module porci_conv_tb;
             fast_cases();
         else if (suite == "offset")
             offset_cases();
+        else if (suite == "select")
+            select_cases();
         else
             $fatal(1, "porci_conv_tb: no suite %s", suite);
 
