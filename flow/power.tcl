@@ -20,8 +20,8 @@ set_propagated_clock [all_clocks]
 # ------------------------------------------------------------------------------
 # Switching activity
 # ------------------------------------------------------------------------------
-# The case is a long chopped window in progress. The pins hold still
-# (rst_n high, limit, short_win and chop_en static, start changes once a
+# The case is a long chopped window in progress. The pins hold still (rst_n
+# high, limit, short_win, chop_en, test and sel static, start changes once a
 # conversion) and only the counters move. Each counter bit gets its mean
 # toggle rate and OpenSTA carries the rates through the logic between
 # registers and through the clock gates.
@@ -30,8 +30,10 @@ set_propagated_clock [all_clocks]
 #   sample_last, code                     binary bit i toggles every 2^i OSC edges, an
 #                                         upper bound at bit 0, which moves once a step
 #   cycle_odd, cycle_pairs                cycle bit i toggles every 2^i clk edges
-# busy is held high, which opens the step clock on every second cycle. Every
-# other register (window and flags, synchroniser and reset flops) is held.
+# busy is held high and settle low, which opens the step clock on every
+# second cycle, closes the event clock but for the window's own events and
+# stops the select clock. Every other register (window and flags, select,
+# synchroniser and reset flops) is held.
 set osc_rate [expr {1.0 / $osc_period}]
 set clk_rate [expr {1.0 / $clk_period}]
 set gray_bits 8
@@ -74,6 +76,11 @@ foreach register [all_registers] {
         incr held
         continue
     }
+    if {$signal == "settle"} {
+        set_power_activity -pins $output -density 0.0 -duty 0.0
+        incr held
+        continue
+    }
     if {$signal == "cycle_odd"} {
         set_power_activity -pins $output -density $clk_rate -duty 0.5
         incr annotated
@@ -102,8 +109,8 @@ foreach register [all_registers] {
 }
 
 # A renamed register would silently lose its activity
-if {$annotated != $counter_bits || $held != 1} {
-    error "activity on $annotated counter bits and $held busy flop, expected $counter_bits and 1"
+if {$annotated != $counter_bits || $held != 2} {
+    error "activity on $annotated counter bits and $held busy and settle flops, expected $counter_bits and 2"
 }
 puts "counter bits annotated = $annotated"
 
