@@ -674,12 +674,11 @@ module porci_conv_tb;
     // Cases of the domain select
     // -------------------------------------------------------------------------
     // The second channel copies with a gain and offset of its own, so a window
-    // on the wrong channel, or across both, misses the transfer. While no
-    // conversion runs, test_out follows test and sel one cycle after the two
-    // synchroniser flops, and two cycles later after done, since the
-    // synchroniser holds through a window.
-    localparam int FOLLOW_IDLE = SYNC_CYCLES + 1;
-    localparam int FOLLOW_DONE = 2 * SYNC_CYCLES + 1;
+    // on the wrong channel, or across both, misses the transfer. test_out
+    // follows test and sel one cycle after the two synchroniser flops, while
+    // idle or from done when they changed inside a conversion, and two cycles
+    // later after reset, whose release is synchronised too.
+    localparam int FOLLOW = SYNC_CYCLES + 1;
 
     task automatic expect_select(input logic [3:0] wanted, input int cycles, input string cause);
         int waited;
@@ -693,7 +692,7 @@ module porci_conv_tb;
         step();
         select = enable;
         sel    = index;
-        expect_select(domain_decode(enable, index), FOLLOW_IDLE, "test and sel were set");
+        expect_select(domain_decode(enable, index), FOLLOW, "test and sel were set");
     endtask
 
     task automatic expect_settle(input logic wanted);
@@ -771,7 +770,7 @@ module porci_conv_tb;
         sel = 2'd0;
         check_conversion(WINDOW_LONG);
         expect_settle(1'b0);
-        expect_select(4'b0001, FOLLOW_DONE, "done");
+        expect_select(4'b0001, FOLLOW, "done");
         convert(WINDOW_SHORT, 30);
         expect_settle(1'b1);
         end_case();
@@ -786,7 +785,7 @@ module porci_conv_tb;
         sel = 2'd0;
         check_conversion(WINDOW_SHORT);
         expect_settle(1'b1);
-        expect_select(4'b0001, FOLLOW_DONE, "done");
+        expect_select(4'b0001, FOLLOW, "done");
         end_case();
 
         // test changed inside a window acts only after done
@@ -799,7 +798,7 @@ module porci_conv_tb;
             step();
         select = 1'b0;
         check_conversion(WINDOW_SHORT);
-        expect_select(4'b0000, FOLLOW_DONE, "done");
+        expect_select(4'b0000, FOLLOW, "done");
         convert(WINDOW_SHORT, 0);
         expect_settle(1'b1);
         end_case();
@@ -835,12 +834,12 @@ module porci_conv_tb;
         start = 1'b0;
         wait_cycles(SETTLE / 2);
         reset_pulse(4);
-        expect_select(4'b0001, SYNC_CYCLES + FOLLOW_IDLE, "the release of rst_n");
+        expect_select(4'b0001, SYNC_CYCLES + FOLLOW, "the release of rst_n");
         convert(WINDOW_SHORT, 30);
         expect_settle(1'b1);
         follow_select(1'b1, 2'd1);
         reset_pulse(4);
-        expect_select(4'b0010, SYNC_CYCLES + FOLLOW_IDLE, "the release of rst_n");
+        expect_select(4'b0010, SYNC_CYCLES + FOLLOW, "the release of rst_n");
         convert(WINDOW_SHORT, 30);
         expect_settle(1'b1);
         end_case();
