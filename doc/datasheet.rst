@@ -68,7 +68,7 @@ The macro consists of the blocks below.
      - analog top with estimated wire loads
    * - porci_conv
      - rtl/porci_conv.sv
-     - Gray counter, synchronisers, windows, code, flag and chop sequence
+     - Gray counter, synchronisers, windows, code, flag, chop sequence and domain select
    * - porci_model
      - model/porci_model.sv
      - real-number model of the copy path and oscillator
@@ -136,6 +136,14 @@ The conversion logic porci_conv has the pins below.
      - input
      - 1
      - 1 selects the chopped conversion, taken with start
+   * - test
+     - input
+     - 1
+     - 1 puts the domain that sel selects in test mode
+   * - sel
+     - input
+     - 2
+     - domain select, 0 to 3
    * - osc
      - input
      - 1
@@ -160,6 +168,15 @@ The conversion logic porci_conv has the pins below.
      - output
      - 1
      - drives CHOP, high for the middle half of a chopped window, low otherwise
+   * - test_out
+     - output
+     - 4
+     - test_out[k] = test and (sel = k), the TEST of domain k's channel
+
+The single porci holds test low and sel at 0, so test_out stays low, and its
+TEST is a pin of its own. In porci_dual, test_out[0] and test_out[1] drive
+the TEST of the first and second channel, and test_out[2] and test_out[3]
+are left open.
 
 3. Operating conditions
 =======================
@@ -313,6 +330,18 @@ cycles into the window that the code counts, and is low otherwise. Inside a
 window the code and the upper cycle bits are clocked on every second clk
 edge through a clock gate, and the code at done is the same.
 
+test_out changes only while no conversion runs, so a window never spans two
+domains. While idle, test and sel pass a two-flop synchroniser, and
+test_out follows a change at the third clk edge after it. A start reads
+test and sel from the pins at edge k + 2, so they may be set together with
+start. When test_out changes at that edge, or has changed since the last
+conversion, a settle phase of 64 cycles comes first, counted on the
+window's cycle counter. The window then opens at edge k + 66, 64 cycles
+after the change, and done rises at edge k + N + 68. Code, flag and done
+are cleared at edge k + 2, the code stays 0 through the settle phase, and
+chop stays low. The settle phase lasts 6.4 us at 10 MHz and 64 us at 1 MHz,
+longer than the startup row's limit for a channel entering test mode.
+
 The table gives the behaviour in the special cases.
 
 .. list-table::
@@ -327,13 +356,15 @@ The table gives the behaviour in the special cases.
    * - start held high through reset
      - no conversion until start falls and rises again
    * - rst_n falls
-     - code, flag, done and the OSC counter clear at once, without clk
+     - code, flag, done, test_out and the OSC counter clear at once, without clk
    * - rst_n rises
-     - the clk domain leaves reset at the second clk edge, and a start first sampled at that edge or later is taken
+     - the clk domain leaves reset at the second clk edge, and a start first sampled at that edge or later is taken; test_out follows test and sel from the fifth edge, and the next start settles after a change
    * - oscillator stopped (TEST low or no current)
      - code 0, done rises on time
    * - chop_en changed during a conversion
      - no effect until the next start
+   * - test or sel changed during a settle phase or a window
+     - test_out holds until done and follows them at the third edge after it, and the next start settles
 
 After TEST rises, the bias starts and the copy settles within the startup
 row's figure above, so a conversion may start 10 us after TEST rises. The
@@ -535,6 +566,12 @@ offset_chop. tau comes from a 20% load step at the lower load, Ileak from an
 off-mode copy device at the upper load's drop, and the residue from the
 ramp level where the reset switch opens. The convert bench makes the same
 fit in its own run and takes its expected code at each corner from it.
+
+The model's channel input selects the copy of the first channel (gain and
+offset) or of porci_dual's second channel (gain_2 and offset_2). Ileak,
+offset_chop and tau are shared. The single porci converts the first
+channel, and its fit gives the second channel the first channel's gain and
+offset.
 
 The table gives the parameters that the model bench of the whole run
 fitted at tt, and its OSC frequency against the whole transistor chain
