@@ -27,18 +27,24 @@ BENCH   = os.path.join("bench", "logic")
 # Model parameters
 # ------------------------------------------------------------------------------
 # VTH sets only the model's ramp capacitance, since Q is given. The copy
-# settles in 300 ns and has no error but for the offset suite's chopped
-# offset of 1 uA, near the chopper's 3-sigma toggle step, which makes the
-# CHOP states of each conversion show in its code.
-THRESHOLD_V = 0.6
-TAU_NS      = 300
-CHOPPED_NA  = 1000
+# settles in 300 ns and has no error but for the chopped offset of 1 uA in
+# the offset and select suites, near the chopper's 3-sigma toggle step,
+# which makes the CHOP states of each conversion show in its code. The
+# second channel copies 20% low with 0.5 uA of offset, so the select suite
+# shows in each code which channel it converted. The other suites convert
+# the first channel alone, as the single porci does.
+THRESHOLD_V   = 0.6
+TAU_NS        = 300
+CHOPPED_NA    = 1000
+SECOND_GAIN   = 0.8
+SECOND_OFFSET = 500
 
 # Suite, Q, td and chopped offset in nA. Each suite runs with chop_en low and high.
 SUITES = [
     ("nominal", NOMINAL_CHARGE, NOMINAL_DEAD_TIME, 0),
     ("fast",    FAST_CHARGE,    FAST_DEAD_TIME,    0),
     ("offset",  NOMINAL_CHARGE, NOMINAL_DEAD_TIME, CHOPPED_NA),
+    ("select",  NOMINAL_CHARGE, NOMINAL_DEAD_TIME, CHOPPED_NA),
 ]
 MODES = (0, 1)
 
@@ -51,6 +57,8 @@ def model_plusargs(charge, dead_time, chopped_na=0):
         "+residue_mv=0",
         "+gain=1",
         "+offset_na=0",
+        "+gain_2=%g" % SECOND_GAIN,
+        "+offset_2_na=%g" % SECOND_OFFSET,
         "+offset_chop_na=%g" % chopped_na,
         "+leak_na=0",
         "+tau_ns=%g" % TAU_NS,
@@ -126,6 +134,8 @@ def main():
     print("reset_conversions_short = %d" % found["conversions_short"])
     print("reset_conversions_long = %d" % found["conversions_long"])
     print("reset_conversions_chopped = %d" % found["conversions_chopped"])
+    print("reset_conversions_settled = %d" % found["conversions_settled"])
+    print("reset_select_changes = %d" % found["select_changes"])
     print("unknown_outputs = %d" % found["unknown_outputs"])
 
 
