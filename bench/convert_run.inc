@@ -8,7 +8,8 @@
 .control
 set num_threads=1
 save v(osc) v(clk) v(start) v(chop) v(done) v(flag) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vload) i(vmeter)
-tran 1n 15.5u 0 1n
+* A 5 ns step limit moves the code against the nominal transfer by 0.0001 LSB
+tran 1n 15.5u 0 5n
 meas tran iddq avg i(vload) from=6u to=14u
 let iddq_ua = 1e6*iddq
 print iddq_ua

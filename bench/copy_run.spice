@@ -45,15 +45,15 @@ set num_threads=1
 * Whole periods are taken from the first OSC edge after tstart to the last.
 * The copy settles more slowly at low current, so the 5 uA run counts from
 * 9 us and the others from 7 us, 5 us past the power-up ready time at slow.
-* The step is held to 1 ns. With a free step and with breakpoints every
-* nanosecond the run stopped with 'timestep too small' at TESTB.
+* A 10 ns step limit reads the error within 0.002 of the limit of a 1 ns
+* one, in half the time (design notes 2.31).
 let tstart = 7e-6
 if itarget lt 10e-6
   let tstart = 9e-6
 end
 let tstop = tstart + 6*1.1e-11/itarget
 set counted = $&tstart
-tran 1n $&tstop 0 1n
+tran 2n $&tstop 0 10n
 let half = v(vdd)[length(time) - 1]/2
 meas tran tfirst    when v(osc)=$&half rise=1 from=$counted
 meas tran tlast     when v(osc)=$&half rise=last

@@ -592,6 +592,30 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    blocks at once. Each drawing now runs with a temporary folder of its own
    under build/tmp.
 
+2.31 Faults and step limits trimmed for CI time
+   The ramp-unit fault moved to the oscillator's own configuration, where
+   the charge row on the ramp bench catches it (7.61 pC at fast against the
+   8.2 pC floor) and both of that block's faults took 36 s. porci's fault
+   phase fell from 557 s to 157 s (signoff runs of porci alone). Three
+   benches took a longer step limit, each checked against its 1 ns run at
+   one corner in scratch runs. copy_run at 10 ns read 0.0453 and 0.0326 of
+   the limit against 0.0470 and 0.0307 at slow, 5 and 50 uA, in about half
+   the time. power at 10 ns read 57.917 against 57.900 uW at tt, 50 uA, in
+   314 s against 416 s. The conversion run at 5 ns read the code 0.0699 LSB
+   from the nominal transfer in both, at tt, 50 uA.
+
+   Raising TEST 0.1 us after the supply, to spare the slow corner's
+   crowded supply ramp (note 2.29), took the copy bench at slow from 66 to
+   38 s but at tt from 11 to 59 s. With the supply already up, the
+   oscillator's one-shot rang for about 80 ns after TEST rose, until the
+   comparator's bias arrived: 2,170 time points between 1.21 and 1.29 us,
+   with SET, GATE and OSC turning about 200 times (scratch rerun of the copy
+   deck at tt, 20 uA, every node saved). Raised alongside the supply, TEST
+   crowds no points at tt, and at slow the same ringing comes during the
+   supply ramp (note 2.29). The change was not kept. The ringing holds VRAMP reset and costs the count
+   nothing, but it is a start-up fault of the oscillator and stands in
+   signoff/pending.
+
 3. Layout
 =========
 
