@@ -43,8 +43,8 @@ VRAMP   VRAMP 0 {vhold}
 * Holding sources
 * ------------------------------------------------------------------------------
 * Each ramps with the supply, so no junction is driven forward at power-up.
-* The Miller capacitor's node settles through RZ within 4 us of the ramp,
-* so the held runs are read from 5 us.
+* The Miller capacitor's node settles through RZ in about 4 us, so the held
+* runs are read from 5 to 6 us.
 VHX     HX   0 PWL(0 0 1u {vx})
 RHX     HX   XOTA.X   {rx}
 VHY     HY   0 PWL(0 0 1u {vy})
