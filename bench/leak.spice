@@ -13,9 +13,10 @@
 * (the open mirror switch, the power-down stack and its twin) to the node's
 * own voltage. Their channels then carry nothing, and the off devices'
 * leakage is the plain reading less the guarded one. Their junction current
-* flows in both runs and is not counted. Guarding a far end that is a
-* cascode drain spoils the other node's reading, so X and Y are guarded in
-* separate runs.
+* flows in both runs and is not counted. An off device added at X or Y
+* counts only once its far end is guarded here. Guarding a far end that is
+* a cascode drain spoils the other node's reading, so X and Y are guarded
+* in separate runs.
 
 .include ../netlist/porci_header.spice
 .include ../netlist/porci_bias.spice
