@@ -21,7 +21,8 @@ MIRROR  = ("1u", "25u")
 BIAS    = ("1u", "4u")
 CASC    = ("8u", "2u")
 LOAD    = ("8u", "2u")
-SWITCH  = ("0.3u", "0.13u")
+PSTACK  = ("0.3u", "1u")
+NSTACK  = ("0.3u", "0.13u")
 MSWITCH = ("1u", "0.3u")
 ISWITCH = ("2u", "0.13u")
 GATE    = ("0.5u", "0.13u")
@@ -69,10 +70,12 @@ ROWS = [
         BIAS + ("IBIAS", "IBIAS", "VSS"),
         ("0.5u", "0.5u", "IBIAS", "ENB", "VSS"),
         ("2u", "0.13u", "S7", "EN", "VSS"),
-        SWITCH + ("X", "VSS", "NDX"),
-        SWITCH + ("NDX", "VSS", "VSS"),
-        SWITCH + ("Y", "ENB", "NOY"),
-        SWITCH + ("NOY", "ENB", "VSS"),
+        NSTACK + ("X", "VSS", "NDX"),
+        NSTACK + ("NDX", "VSS", "NDX2"),
+        NSTACK + ("NDX2", "VSS", "VSS"),
+        NSTACK + ("Y", "ENB", "NOY"),
+        NSTACK + ("NOY", "ENB", "NOY2"),
+        NSTACK + ("NOY2", "ENB", "VSS"),
     ]),
 
     # chopper phases, NMOS halves
@@ -100,10 +103,10 @@ ROWS = [
         ("0.5u", "0.5u", "PC", "EN", "VDD"),
         ("0.5u", "0.5u", "PL", "EN", "VDD"),
         ("1u", "0.13u", "OUT", "EN", "VDD"),
-        SWITCH + ("X", "EN", "NOX"),
-        SWITCH + ("NOX", "EN", "VDD"),
-        SWITCH + ("Y", "VDD", "NDY"),
-        SWITCH + ("NDY", "VDD", "VDD"),
+        PSTACK + ("X", "EN", "NOX"),
+        PSTACK + ("NOX", "EN", "VDD"),
+        PSTACK + ("Y", "VDD", "NDY"),
+        PSTACK + ("NDY", "VDD", "VDD"),
     ]),
 
     # input switches, INP at both ends, INN inside them

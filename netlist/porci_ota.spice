@@ -177,16 +177,20 @@ XMOC   PC     EN     VDD    VDD   sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ cascode
 XMOL   PL     EN     VDD    VDD   sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ load off
 XMOO   OUT    EN     VDD    VDD   sg13_lv_pmos  w=1u    l=0.13u ng=1   $ OUT to VDD, MK off
 
-* X and Y each carry one PMOS and one NMOS two-device stack, one switching and
-* one held off, so their leakage at 125 C is equal and cancels through the
-* mirror instead of offsetting the input.
-XMOX1  X      EN     NOX    VDD   sg13_lv_pmos  w=0.3u  l=0.13u ng=1   $ X to VDD, short for a high threshold
-XMOX2  NOX    EN     VDD    VDD   sg13_lv_pmos  w=0.3u  l=0.13u ng=1   $ upper half of the stack
+* X and Y each carry one PMOS and one NMOS stack, one switching and one held
+* off, so their leakage at 125 C is equal and cancels through the mirror
+* instead of offsetting the input. A PMOS leaks less when longer, while the
+* kit's NMOS leaks least at minimum length and more when narrower, so the
+* PMOS stacks are long and the NMOS stacks take a third device.
+XMOX1  X      EN     NOX    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ X to VDD, 1 um long for 0.17 nA at fast, a fifth of 0.13 um
+XMOX2  NOX    EN     VDD    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ upper half of the stack
 XMDX1  X      VSS    NDX    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ leakage twin of the Y switch, always off
-XMDX2  NDX    VSS    VSS    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ lower half of the twin
-XMOY1  Y      ENB    NOY    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ Y to VSS, mirror off
-XMOY2  NOY    ENB    VSS    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ lower half of the stack
-XMDY1  Y      VDD    NDY    VDD   sg13_lv_pmos  w=0.3u  l=0.13u ng=1   $ leakage twin of the X switch, always off
-XMDY2  NDY    VDD    VDD    VDD   sg13_lv_pmos  w=0.3u  l=0.13u ng=1   $ upper half of the twin
+XMDX2  NDX    VSS    NDX2   VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ middle of the twin
+XMDX3  NDX2   VSS    VSS    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ bottom of the twin
+XMOY1  Y      ENB    NOY    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ Y to VSS, mirror off, three short devices for 0.28 nA at fast, 0.45 nA with two
+XMOY2  NOY    ENB    NOY2   VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ middle of the stack
+XMOY3  NOY2   ENB    VSS    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ bottom of the stack
+XMDY1  Y      VDD    NDY    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ leakage twin of the X switch, always off
+XMDY2  NDY    VDD    VDD    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ upper half of the twin
 
 .ends porci_ota
