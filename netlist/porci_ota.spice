@@ -182,7 +182,7 @@ XMOO   OUT    EN     VDD    VDD   sg13_lv_pmos  w=1u    l=0.13u ng=1   $ OUT to 
 * instead of offsetting the input. A PMOS leaks less when longer, while the
 * kit's NMOS leaks least at minimum length and more when narrower, so the
 * PMOS stacks are long and the NMOS stacks take a third device.
-XMOX1  X      EN     NOX    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ X to VDD, 1 um long for 0.17 nA at fast, a fifth of 0.13 um
+XMOX1  X      EN     NOX    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ X to VDD, 1 um long for 0.17 nA at fast, 1.52 nA at 0.13 um
 XMOX2  NOX    EN     VDD    VDD   sg13_lv_pmos  w=0.3u  l=1u    ng=1   $ upper half of the stack
 XMDX1  X      VSS    NDX    VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ leakage twin of the Y switch, always off
 XMDX2  NDX    VSS    NDX2   VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1   $ middle of the twin
