@@ -309,6 +309,70 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    cascodes and mirror carry 95 to 97% of the variance, so a chopper ahead of the
    second stage leaves about 0.25% from the header and the other devices.
 
+1.23 Copy error at fast doubled with the chopped OTA's sizing
+   The plain copy error at fast, 5 uA rose from 0.072 to 0.140 of the limit
+   when the chopped OTA came (scratch copies of the copy deck with each OTA
+   schematic swapped in, the other blocks extracted, ramp at 0.6 V). The
+   switches are not the cause. Removing every chopper device moved the
+   error by 0.8 of 40 nA, and removing the open mirror switches and the EQ
+   switch by under 0.01 nA. The cause is gate tunnelling at ff and 125 C.
+   M7's 200 um2 of gate draws 2.67 nA from X and the mirror's 100 um2 draws
+   1.37 nA from Y, and a current at X reaches the copy about 30 times
+   larger. Cancelling both gate currents with equal sources left -0.4 nA.
+   Before the chopper X sat 4.6 mV below Y, an offset that added about
+   +20 nA and hid half of the gate term, and the chopped OTA's 8 um load
+   and cascodes brought X within 0.5 mV of Y. The gate term enters after
+   the chopper, so the chopped copy keeps it too. The circuit is unchanged,
+   since balancing it would lower the worst case only from 0.134 to about
+   0.098 of the limit, where the 0.1 V ramp case takes over. A twin on Y
+   balances it only at M7's own bias, about 1.7 uA more.
+
+1.24 OTA power-down stacks leaked 1.07 nA into X and Y
+   The leak bench read 1.07 nA into X and into Y in both chopper states at
+   fast (extracted OTA), against the chopper's 1 nA budget. The open mirror
+   switches put in under 1 pA, since their gates sit 0.49 V below both
+   ends. Each node's PMOS stack put in 1.52 nA and its NMOS stack took out
+   0.45 nA. Narrower devices do not help, because a 0.15 um NMOS has a
+   lower threshold and leaks 0.59 nA, and a longer NMOS leaks 1.2 to 5.8 nA,
+   since the kit's minimum-length NMOS has the highest threshold. The PMOS
+   stacks are now 1 um long (0.17 nA) and the NMOS stacks have a third
+   minimum device (0.28 nA), alike at both nodes, and the leak bench reads
+   0.107 nA at fast. Mode change, start-up and the copy at fast, 5 uA moved
+   by under 2% (bench runs, extracted).
+
+1.25 A lone select PMOS fails drop and leakage together
+   A single PMOS from CHARGE to VRAMP with its well on VDD needs 31 um to
+   drop 50 mV at 50 uA at slow, and at fast its VRAMP junction leaks
+   0.16 nA per um, so 31 um is also the leakage limit. With CHARGE at 1.32 V
+   against VDD at 1.08 V its channel also leaks about 100 nA, since its gate
+   sits at its source's voltage. The select cell now has MA blocking
+   CHARGE, MD grounding the middle node while deselected, and MB joining
+   the middle node to VRAMP, whose gate then stands at least 0.6 V above
+   VRAMP (select bench, schematic).
+
+1.26 A select switch with its well on VDD loaded the ramp and the copy
+   The first two-switch cell kept an 80 um MA in a well on VDD. Its
+   junctions put 16.7 nA into the copy at fast, 5 uA, and its gate charge
+   took the selected cell's ramp capacitance to 102.5 fF against 100 fF. The
+   bench first read 84 fF, since it integrated the junction current as
+   charge, and now subtracts the steady current at both ends of the ramp.
+   MA now sits in a well on CHARGE and MB in a well on VRAMP, neither with
+   body effect, for 39.1 mV, 77.7 fF and -1.2 nA (select bench, schematic).
+   The two wells' capacitance to the substrate is in no kit model.
+
+1.27 Level shifter leaked 40 nA at fast
+   With minimum-length devices the shifter drew 40 nA from VDDK at fast,
+   mostly through the 2 um output PMOS. The latch PMOS are now 0.3 um long,
+   the output PMOS 0.2 um, and the pull-downs 0.5 um wide, for 13.3 nA
+   (shift bench, schematic).
+
+1.28 Bias with select switches starts later
+   Each channel's transmission gate puts G1 (44 fF) behind ND and raised
+   ND's wiring from 47 to 64 fF. The drawn bias's start-up at slow grew from
+   0.61 to 0.78 us, and the macro's from 3.55 to 3.65 us (bias bench
+   extracted, startup bench). A wider NMOS half of the gate was slower on the
+   schematic, so the gates stay narrow.
+
 2. Benches and simulation
 =========================
 
@@ -616,6 +680,16 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    nothing, but it is a start-up fault of the oscillator and stands in
    signoff/pending.
 
+2.32 Leakage of a node read by guarding
+   A held node reads every DC current at it, and at X the gate current of
+   M7 (2.7 nA) exceeds the leakage. The leak bench therefore reads each
+   node plain and then with the far ends of its off devices driven to the
+   node's own voltage, and takes the difference. It read 25 pA below
+   per-device meters and below a copy with the off devices removed (1.074
+   against 1.099 and 1.098 nA at X), which is the devices' junction
+   current. The held current settles with the Miller node through RZ, so
+   the held runs are read from 5 to 6 us.
+
 3. Layout
 =========
 
@@ -680,6 +754,15 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    fast, against the block's own limit of 5.0 ns, with the nonlinearity at
    0.44, 0.53 and 0.42% (osc bench, extracted).
 
+3.7 Ramp unit left open made the circuit singular
+   The first layout fault left one ramp unit unconnected. Its floating plate
+   made the DC matrix singular, so at fast the osc bench's operating point
+   failed and printed nothing, and at tt and slow the charge stayed inside
+   the row's band. The fault now straps the pair's first VRAMP unit's
+   source to VSS, which the charge row catches at every corner. Under a
+   fault LVS maps no schematic names, so GATE, XA and XB carry Metal2 text
+   labels for the bench's probes.
+
 3.8 Latch drivers doubled for the oscillator's wiring
    As a third attempt at the dead time, the set inverter's PMOS XMP4, both
    NOR gates of the one-shot latch and the clear gate went to twice their
@@ -691,15 +774,6 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    slow and fast. X, the comparator's second-stage output, carries the
    largest share, and its current is held by the power goal, so the row
    stays open with its figure.
-
-3.7 Ramp unit left open made the circuit singular
-   The first layout fault left one ramp unit unconnected. Its floating plate
-   made the DC matrix singular, so at fast the osc bench's operating point
-   failed and printed nothing, and at tt and slow the charge stayed inside
-   the row's band. The fault now straps the pair's first VRAMP unit's
-   source to VSS, which the charge row catches at every corner. Under a
-   fault LVS maps no schematic names, so GATE, XA and XB carry Metal2 text
-   labels for the bench's probes.
 
 4. Logic and flow
 =================
@@ -764,6 +838,32 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    latch gate never passes, so the step clock reads at 1.5 times its true
    rate. With the gate output annotated at its true rate the block reads
    33.8 uW (flow run). The flow's figure stays the stock 37.0 uW.
+
+4.9 Select synchroniser clocked every idle cycle
+   The first select clocked its synchroniser on the event clock, which then
+   ran every idle cycle and clocked the six control flops with it. The
+   window case read 37.37 uW but an idle case 43.75 against 35.76 uW
+   (OpenSTA on the routed block). The synchroniser now has a clock gate of
+   its own, on while idle, and the event clock runs while idle only at a
+   start or when the synchronised select differs from test_out. The flow
+   reads 38.17 uW in the window case.
+
+4.10 Flow power read low with settle unannotated
+   The first flow run with the select read 36.15 uW, below the block
+   without it. OpenSTA gave the settle flop a default activity, which scaled
+   down the decodes that it gates and the event clock with them. The power
+   case now holds settle low, as in a window.
+
+4.11 Select pins left unconstrained
+   test and sel had no input delay, so the synchroniser's first flops were
+   unconstrained endpoints and the flow's report stopped. The SDC gives them
+   the budget of the other data inputs.
+
+4.12 A select raised with start could convert the old domain
+   A start that took test_out from the synchroniser saw the old select when
+   sel resolved one cycle after start, and converted the old domain with no
+   settle phase. The start now reads test and sel from the pins, steady for
+   two cycles by then, and a bench case raises sel one cycle after start.
 
 5. Bench load sweep
 ===================
