@@ -268,10 +268,13 @@ figures. The table gives its four findings.
      - The mirror switches move only the gate line Y and X between the
        cascode drains D1 and D2 and carry no DC current. An open switch
        sits between nodes a few millivolts apart with its gate below both.
-       The plain copy at fast, 5 uA reads 0.141 of the limit in state 0
-       against 0.076 without the switches (whole run). The leakage into X
-       was not measured on its own.
-     - copy_error at fast, 5 uA (state 0), chop_error at fast, 5 uA
+       The plain copy at fast, 5 uA reads 0.134 of the limit in state 0.
+       The rise from 0.072 before the chopper comes from M7's and the
+       mirror's gate currents, not the switches, which put under 1 pA into
+       X (design notes 1.23). The off devices at X and Y, power-down stacks
+       among them, put in 0.107 nA at fast (leak bench, extracted OTA).
+     - copy_error at fast, 5 uA (state 0), chop_error at fast, 5 uA,
+       ota_leakage (porci_ota)
    * - 24
      - Chopped rows taken as the mean of two DC states would pass 0.2 uA of
        toggle charge or settling lag at 5 uA, because a 0.05% share of a
@@ -300,3 +303,63 @@ figures. The table gives its four findings.
        fold-node replica of half the current took the analog part from 59.2
        to 57.9 uW at 50 uA. The goal reads 94.9 uW (whole run).
      - monitor_power_uw goal
+
+6. Review of several supply domains
+===================================
+
+The dual variant, two supply domains read through one converter, was
+reviewed from its plan and the built netlists before its parts were built.
+The table gives the four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Domain 1 is read at 5 uA while VDD2 is at 0 V or ramping. Channel 2's
+       MC gate, MK gate and MK well fall with VDD2, so once VRAMP passes
+       about 0.4 V MK2 and MC2 conduct backwards from VRAMP into VDD2, 4 to
+       10 uA. The ramp never reaches VTH and a leaky part passes the screen.
+     - high
+     - A select cell on VDD joins each channel's MK drain to VRAMP, off
+       while its channel is deselected, so no device on VDDk touches
+       VRAMP. It is two PMOS in wells of their own on CHARGE and on VRAMP
+       with a grounded middle node, since one PMOS with its well on VDD
+       could not meet the drop and the leakage together (design notes 1.25
+       and 1.26).
+     - dual_leakage, dual_copy with VDD2 at 0 V, dual_ramp, select_leakage
+   * - 28
+     - The select logic, with a settle counter and flops of its own, takes
+       the monitor power over 100 uW.
+     - medium
+     - The settle phase runs on the window's own cycle counter, test_out is
+       clocked on the event clock, and the select's synchroniser has a
+       clock gate of its own. The flow reads 38.2 uW against 36.9 uW
+       before (flow run).
+     - monitor_power_uw goal, dual_power
+   * - 29
+     - One drawn top cell removes the benches' break points between VOTA
+       and VGATE and between VCHARGE and VRAMP, and one VDD ring round
+       porci_dual would short the domain supplies.
+     - medium
+     - porci_core and porci_dual_core keep the break points as ports, and
+       porci and porci_dual close them. The drawn top is later work
+       (architecture section 9), with each channel and its select cell a
+       macro on its own VDDk ring.
+     - not yet built, listed in signoff/pending
+   * - 30
+     - Extraction is capacitance only, so a drop on a sense line that also
+       carries the load current is unseen. 150 um of 0.5 um Metal2 at
+       50 uA is 1.5 mV, a copy error of about 2.2%.
+     - low
+     - The OTA's VMON and VCOPY inputs are Kelvin taps from the MS and MC
+       drain straps, with at most 1 ohm of wire shared with the load
+       current, stated in the header's drawing.
+     - the header's drawing alone. No row can see this drop while
+       extraction is capacitance only.
+
