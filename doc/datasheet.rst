@@ -744,12 +744,13 @@ not closed.
 * The stretch row settling_stretch is missed, with 2.42 us at slow against
   2 us. The Miller capacitor grew from 2.0 to 2.4 pF to keep the loop's
   margin with the drawn wiring (design notes 3.2).
+* The oscillator's one-shot rings for about 80 ns when TEST rises with the
+  supply already up, until the comparator's bias arrives (design notes
+  2.31). It costs the count nothing and no row reads it.
 * The oscillator's own row osc_dead_time is missed after three recorded
   attempts, with 4.61, 6.16 and 5.32 ns at tt, slow and fast against
   5.0 ns (design notes 3.6 and 3.8). The nonlinearity that the dead time
   serves is 0.47% at slow against the 1% limit.
-* The clean-clone CI run took 33 minutes against the 30 minutes aimed at
-  (design notes 2.29).
 * The off-mode current at fast (1.75 uA) is held by its row, but the
   devices that draw it were not traced.
 * The leakage of the open chopper switches into X was not measured on its

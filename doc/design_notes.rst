@@ -616,6 +616,9 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    nothing, but it is a start-up fault of the oscillator and stands in
    signoff/pending.
 
+   A clean-clone run of ``.ci/run`` at 0a92c9b took 1182 s against 1964 s,
+   with porci's rows in 1009 s and its faults in 149 s, and ended green.
+
 3. Layout
 =========
 

@@ -160,8 +160,8 @@ make test
 
 Only a run whose last line is SIGNOFF PASS is signed off. The last
 clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
-33 minutes with all four blocks drawn, against the 30 minutes aimed at
-(design notes 2.29).
+20 minutes with all four blocks drawn, against the 30 minutes aimed at
+(design notes 2.31).
 
 ## 4. Conversion
 
