@@ -676,9 +676,12 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    with SET, GATE and OSC turning about 200 times (scratch rerun of the copy
    deck at tt, 20 uA, every node saved). Raised alongside the supply, TEST
    crowds no points at tt, and at slow the same ringing comes during the
-   supply ramp (note 2.29). The change was not kept. The ringing holds VRAMP reset and costs the count
-   nothing, but it is a start-up fault of the oscillator and stands in
-   signoff/pending.
+   supply ramp (note 2.29). The change was not kept. The ringing holds
+   VRAMP reset and costs the count nothing, but it is a start-up fault of
+   the oscillator and stands in signoff/pending.
+
+   A clean-clone run of ``.ci/run`` at 0a92c9b took 1182 s against 1964 s,
+   with porci's rows in 1009 s and its faults in 149 s, and ended green.
 
 2.32 Leakage of a node read by guarding
    A held node reads every DC current at it, and at X the gate current of
