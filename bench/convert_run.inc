@@ -8,8 +8,9 @@
 .control
 set num_threads=1
 save v(osc) v(clk) v(start) v(chop) v(done) v(flag) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vload) i(vmeter)
-* A 5 ns step limit moves the code against the nominal transfer by 0.0001 LSB
-tran 1n 15.5u 0 5n
+* The step stays at 1 ns. At 5 ns the run stopped with 'timestep too small'
+* at slow, 20 uA, 4.45 us into start-up (design notes 2.33).
+tran 1n 15.5u 0 1n
 meas tran iddq avg i(vload) from=6u to=14u
 let iddq_ua = 1e6*iddq
 print iddq_ua

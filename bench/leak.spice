@@ -35,7 +35,7 @@
 * ------------------------------------------------------------------------------
 XOTA    VDD 0 VMON VCOPY VGATE IOTA TEST TESTB CHOP  porci_ota
 XHEADER VDD 0 VMON VCOPY VGATE VRAMP TEST TESTB      porci_header
-XBIAS   VDD 0 TEST TESTB IOTA IOSC                   porci_bias
+XBIAS   VDD 0 TEST TESTB TEST 0 IOTA 0 IOSC          porci_bias
 XDIODE  IOSC IOSC 0 0 sg13_lv_nmos w=2u l=1u ng=1
 ILOAD   VMON 0 {iload}    ; monitored block
 VRAMP   VRAMP 0 {vhold}

@@ -45,7 +45,7 @@ VMBIAS   VDD VDDBIAS   0
 VMOSC    VDD VDDOSC    0
 XHEADER  VDDHEADER VSS VMON VCOPY VGATE VCHARGE TEST TESTB  porci_header
 XOTA     VDDOTA    VSS VMON VCOPY VOTA IOTA TEST TESTB CHOP porci_ota
-XBIAS    VDDBIAS   VSS TEST TESTB IOTA IOSC                 porci_bias
+XBIAS    VDDBIAS   VSS TEST TESTB TEST VSS IOTA VSS IOSC    porci_bias
 XOSC     VDDOSC    VSS VRAMP VTH OSC IOSC TEST TESTB        porci_osc
 CWMON    VMON    VSS  200f
 CWCOPY   VCOPY   VSS  50f

@@ -693,6 +693,15 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    current. The held current settles with the Miller node through RZ, so
    the held runs are read from 5 to 6 us.
 
+2.33 Conversion run stopped at a 5 ns step limit
+   With the bias's select switches, the OTA's longer power-down stacks and
+   the select logic merged, the conversion run at slow, 20 uA stopped with
+   'timestep too small' 4.45 us into start-up at a 5 ns step limit (whole
+   run), as the chain had at 10 ns before (note 2.14). The run is back at
+   1 ns, which converted there with no wrong code (bench run). The leak
+   bench and the power split bench still named the bias's old ports and
+   now tie its second output off as porci does.
+
 3. Layout
 =========
 
