@@ -49,7 +49,9 @@ RTEST  TESTS TEST 100                      ; logic output impedance
 VCHOPS CHOPS 0 PWL(0 0 {tstart - 1u} 0 {tstart} 0 {trise} 0 {trise + 1n} {vdd}
 +                  {tfall} {vdd} {tfall + 1n} 0 {tstop} 0)
 RCHOP  CHOPS CHOP 100                      ; logic output impedance
-VTHS   VTHS 0 {vth}
+* VTH rises with the supply. Held above a supply still ramping, it let the
+* oscillator's one-shot fire again and again at slow (design notes 2.34).
+VTHS   VTHS 0 PWL(0 0 1u {vth})
 RVTH   VTHS VTH 10k                       ; reference output impedance
 VSTEP  STEP 0 0
 

@@ -41,7 +41,9 @@ VTESTS TESTS 0 PWL(0 0 1u {vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 PWL(0 0 1u {chopstate * vdd})
 RCHOP  CHOPS CHOP 100
-VTHS   VTHS 0 1.0
+* VTH rises with the supply. Held above a supply still ramping, it let the
+* oscillator's one-shot fire again and again at slow (design notes 2.34).
+VTHS   VTHS 0 PWL(0 0 1u 1.0)
 RVTH   VTHS VTH 10k
 VSTEPS STEPS 0 PWL(0 0 {tstep} 0 {tstep + 1n} {vdd})
 RSTEP  STEPS STEP 100

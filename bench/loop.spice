@@ -40,7 +40,9 @@ VTESTS TESTS 0 DC {test_level*vdd} PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 DC {chop_on*vdd} PWL(0 0 1u {chop_on*vdd})
 RCHOP  CHOPS CHOP 100
-VTHS   VTHS 0 {vth}
+* VTH rises with the supply. Held above a supply still ramping, it let the
+* oscillator's one-shot fire again and again at slow (design notes 2.34).
+VTHS   VTHS 0 DC {vth} PWL(0 0 1u {vth})
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0
 

@@ -30,7 +30,9 @@ VTESTS TESTS 0 PWL(0 0 10u 0 10.001u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
-VTHS   VTHS 0 {vth}
+* VTH rises with the supply. Held above a supply still ramping, it let the
+* oscillator's one-shot fire again and again at slow (design notes 2.34).
+VTHS   VTHS 0 PWL(0 0 1u {vth})
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0
 

@@ -30,7 +30,9 @@ VTESTS TESTS 0 PWL(0 0 1u {test_level*vdd})
 RTEST  TESTS TEST 100
 VCHOPS CHOPS 0 0
 RCHOP  CHOPS CHOP 100
-VTHS   VTHS 0 {vth}
+* VTH rises with the supply. Held above a supply still ramping, it let the
+* oscillator's one-shot fire again and again at slow (design notes 2.34).
+VTHS   VTHS 0 PWL(0 0 1u {vth})
 RVTH   VTHS VTH 10k
 VSTEPS STEPS 0 PWL(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
 RSTEP  STEPS STEP 100

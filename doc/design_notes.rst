@@ -787,6 +787,21 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    largest share, and its current is held by the power goal, so the row
    stays open with its figure.
 
+3.9 Header sense taps shared the load current's wire
+   VMON and VCOPY ran as 0.3 um Metal2 tracks along the unit row. The VMON
+   pin sat at the first sense unit's drain, so three units' load current
+   ran along up to 14 um of the track that the OTA's input also tapped, and
+   the VCOPY pin sat at MK's source, off the copy units' centre. A sheet
+   solve of the drawn metal put the shared resistance at 1.67 ohm on VMON
+   and 0.58 ohm on VCOPY, against the 1 ohm budget, and Magic's resistance
+   extraction of the header showed it as a +0.07% copy ratio error (scratch
+   runs). No row saw it, since extraction is capacitance only. Each net is
+   now a 1.9 um strap of Metal2 with Metal3 over it, the two straps
+   mirrored so that every MS and MC drain reaches its strap alike, and each
+   pin sits at its units' common centroid, where the current and the OTA's
+   input leave in a star. The shared resistance is 0.24 ohm on VMON and
+   0.03 ohm on VCOPY, and the resistance extraction reads +0.008%.
+
 4. Logic and flow
 =================
 
