@@ -702,6 +702,17 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    bench and the power split bench still named the bias's old ports and
    now tie its second output off as porci does.
 
+2.34 VTH held above a ramping supply crowded the slow runs
+   The held-ramp benches hold VTH at 1.0 V from time zero, so that the
+   comparator idles. At slow the supply passes that level only near the end
+   of its ramp, and from 0.7 to 0.9 us, with VDD at 0.7 to 0.97 V, the
+   one-shot fired about 40 times (Q, CLEAR, DRIVE and DELAY each turning 79
+   times), with 3,700 of the run's time points there (scratch rerun of the
+   copy deck at slow, 20 uA, every node saved). VTH now rises with the
+   supply in the copy, chop, loop, mode and settle benches and in the copy
+   fit. The copy bench at slow, 20 uA took 36 s against 68 s and at tt 14 s
+   against 13 s, with the same error to seven digits (bench runs).
+
 3. Layout
 =========
 
