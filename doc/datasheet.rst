@@ -770,7 +770,104 @@ The table lists the six faults.
      - logic_bench
      - 12 checks failed
 
-12. Open items
+12. Dual variant
+================
+
+12.1 Structure
+--------------
+
+porci_dual reads two supply domains through one bias, one oscillator and
+one logic block. Each domain keeps a sense channel beside its branch, on
+its own supply, and sends the copied current to the shared ramp through a
+select cell on VDD. Only a current and the shared ground cross between the
+domains, so each domain supply may sit anywhere from 1.08 to 1.32 V, or be
+down, while the other is read. The single porci stays the part that the
+locked rows judge.
+
+The table lists the parts that the dual adds or changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - File
+     - Contents
+     - Supply
+   * - porci_shift
+     - netlist/porci_shift.spice
+     - level shifter with a cross-coupled latch, no static current
+     - VDDk, input on VDD
+   * - porci_select
+     - netlist/porci_select.spice
+     - two series PMOS in wells of their own on CHARGE and VRAMP, middle node grounded while deselected
+     - VDD
+   * - porci_channel
+     - netlist/porci_channel.spice
+     - header, OTA and two shifters for TEST and CHOP
+     - VDDk
+   * - porci_bias
+     - netlist/porci_bias.spice
+     - one IOTA output per channel, each off while its channel is deselected
+     - VDD
+   * - porci_dual
+     - netlist/porci_dual.spice
+     - two channels, two select cells, bias, oscillator and estimated wire loads
+     - VDD, VDD1, VDD2
+
+12.2 Pins
+---------
+
+The analog macro porci_dual has the pins below. porci_conv drives TEST1
+and TEST2 from test_out[0] and test_out[1].
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V, bias, oscillator, select cells and logic
+   * - VDD1, VDD2
+     - supply
+     - domain supplies, 1.08 to 1.32 V each, or down
+   * - VSS
+     - ground
+     - shared by every domain
+   * - VMON1, VMON2
+     - output
+     - supply of each monitored block, through its channel's header
+   * - TEST
+     - input
+     - enables the bias and the oscillator, on VDD
+   * - TEST1, TEST2
+     - input
+     - selects a channel, on VDD, one at a time
+   * - VTH
+     - input
+     - oscillator threshold, 0.6 V
+   * - OSC
+     - output
+     - oscillator output to porci_conv
+   * - CHOP
+     - input
+     - chopper state, broadcast to both channels
+
+A deselected channel is in off mode. Its MB carries its block, its OTA
+draws leakage only and forces its chopper to state 0, and its select cell
+is off.
+
+12.3 Selection
+--------------
+
+A tester raises test, sets sel and raises start together. porci_conv takes
+them at the start, and when the selected domain changed, a 64-cycle settle
+phase on the window counter comes before the window, as section 6 gives.
+The channel entering test mode settles within the startup row's limit,
+well inside the 6.4 us that the settle phase lasts at 10 MHz.
+
+13. Open items
 ==============
 
 Every row of the specification is measured and met, and so is every row of
@@ -790,9 +887,6 @@ not closed.
   serves is 0.47% at slow against the 1% limit.
 * The off-mode current at fast (1.75 uA) is held by its row, but the
   devices that draw it were not traced.
-* The leakage of the open chopper switches into X was not measured on its
-  own. The plain copy at fast, 5 uA shows it together with every other
-  error.
 * The block power split of section 7 comes from the bias and oscillator
   schematics and was not run again after they were drawn.
 * The wiring between the blocks is schematic, with estimated wire loads,
