@@ -83,27 +83,37 @@ VTHS   VTHS 0 {vth}
 RVTH   VTHS VTH 10k
 VSTEP  STEP 0 0
 
+.csparam vhold_s = {vhold}
+.csparam vlow_s  = {vlow}
+.csparam vhigh_s = {vhigh}
+
 .include porci_dual_trim.inc
 
 .control
 set num_threads=1
 
-save i(vhold) i(vload1) i(vload2) i(vmeter1) i(vmeter2) v(xcore.xch1.vgate) v(vdd2) v(vramp)
+save i(vhold) i(vload1) i(vload2) i(vmeter2) v(xcore.xch1.vgate) v(vdd2) v(vramp)
 tran 20n 20u
 
 * ------------------------------------------------------------------------------
 * Each case
 * ------------------------------------------------------------------------------
-let cases    = 3
-let ends     = vector(cases)
-let ends[0]  = 14e-6
-let ends[1]  = 17e-6
-let ends[2]  = 20e-6
+let cases     = 3
+let ends      = vector(cases)
+let ends[0]   = 14e-6
+let ends[1]   = 17e-6
+let ends[2]   = 20e-6
+let domain    = vector(cases)
+let domain[0] = vlow_s
+let domain[1] = vhigh_s
+let domain[2] = 0
 let iddq_all  = vector(cases)
 let error_all = vector(cases)
 let other_all = vector(cases)
 let leak_all  = vector(cases)
 let vgate_all = vector(cases)
+let ramp_all  = vector(cases)
+let vdd2_all  = vector(cases)
 let k = 0
 while k lt cases
   let tto   = ends[$&k]
@@ -113,35 +123,46 @@ while k lt cases
   meas tran other_case avg i(vload2)            from=$&tfrom to=$&tto
   meas tran leak_case  avg i(vmeter2)           from=$&tfrom to=$&tto
   meas tran vgate_case avg v(xcore.xch1.vgate)  from=$&tfrom to=$&tto
+  meas tran ramp_case  avg v(vramp)             from=$&tfrom to=$&tto
+  meas tran vdd2_case  avg v(vdd2)              from=$&tfrom to=$&tto
   let iddq_all[$&k]  = iddq_case
   let error_all[$&k] = icopy_case - iddq_case
   let other_all[$&k] = other_case
   let leak_all[$&k]  = leak_case
   let vgate_all[$&k] = vgate_case
+  let ramp_all[$&k]  = ramp_case
+  let vdd2_all[$&k]  = vdd2_case
   let k = k + 1
 end
 
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-* The deselected channel's figure needs its block running while its domain
-* is up, within 10% of 50 uA since its current follows the supply by 3.5% at
-* slow, and below 1% of that while the domain is down. The copy's figure
-* needs the selected load within 3% of iload in every case as well.
-let loaded = 1
+* Both figures need VRAMP and VDD2 within 1 mV of their settings in every
+* case, and the deselected block running while its domain is up, within 10%
+* of 50 uA since its current follows the supply by 3.5% at slow, and below 1%
+* of that while the domain is down. The copy's figure needs the selected
+* load within 3% of iload in every case as well.
+let held = 1
 let valid  = 1
 let k = 0
 while k lt cases
   let iddq  = iddq_all[$&k]
   let other = other_all[$&k]
+  if abs(ramp_all[$&k] - vhold_s) gt 1e-3
+    let held = 0
+  end
+  if abs(vdd2_all[$&k] - domain[$&k]) gt 1e-3
+    let held = 0
+  end
   let down  = k eq 2
   if down gt 0
     if abs(other/itarget2) gt 0.01
-      let loaded = 0
+      let held = 0
     end
   else
     if abs(other/itarget2 - 1) gt 0.1
-      let loaded = 0
+      let held = 0
     end
   end
   if abs(iddq/itarget1 - 1) gt 0.03
@@ -149,7 +170,7 @@ while k lt cases
   end
   let k = k + 1
 end
-let valid = valid*loaded
+let valid = valid*held
 
 * ------------------------------------------------------------------------------
 * Worst case
@@ -179,8 +200,8 @@ end
 * Positive leakage runs from the deselected channel into VRAMP.
 let iddq_ua  = 1e6*iddq_w
 let other_ua = 1e6*other_all[0]
-print iddq_ua other_ua loaded
-if loaded gt 0
+print iddq_ua other_ua held
+if held gt 0
   let desel_na = 1e9*vecmax(abs(leak_all))
   print desel_na
 end
