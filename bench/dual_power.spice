@@ -68,7 +68,7 @@ set num_threads=1
 * Four whole periods are taken from the first OSC edge 1.8 us after TEST
 * rises, for a ramp whose charge is about 16.5 pF times VTH. The power of
 * their first and second halves must agree, which shows that the bias and
-* both OTAs have settled.
+* the selected OTA have settled.
 let tstart = 3.8e-6
 let tstop  = tstart + 5*1.1e-11/itarget1
 set counted = $&tstart
