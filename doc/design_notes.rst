@@ -713,6 +713,49 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    fit. The copy bench at slow, 20 uA took 36 s against 68 s and at tt 14 s
    against 13 s, with the same error to seven digits (bench runs).
 
+2.35 Dual benches stopped at TESTB with the ramp running
+   With a 20 ns step limit the dual isolation run stopped with 'timestep
+   too small' at channel 1's TESTB at slow, and with 5 ns once at slow,
+   50 uA, as the comparator decided, the node where copy_run met the same
+   trouble. dual_isolation and dual_power take a 2 ns limit, and the
+   held-ramp dual_copy keeps 20 ns (bench runs).
+
+2.36 One-shot fired on entering test mode in the dual benches
+   The comparator's output X is released by EN before the tail current
+   arrives, so the one-shot fires until the bias is up, about 2,500 time
+   points (27 pulses) with TEST at 1.1 us at tt and about 4,000 with TEST
+   raised during the supply ramp at slow (bench runs). The dual benches
+   raise TEST at 2 us, where it fired at none of five corners and
+   crossings tried. The circuit is unchanged and the item is listed with
+   osc-start-ringing in signoff/pending.
+
+2.37 Dual copy had not settled at slow with the domain at 1.32 V
+   The selected copy overshoots at start and decays with about 1.1 us, and
+   was still 46 nA off 8 us after TEST. The first held case now ends 12 us
+   after TEST. The same waveform gives the domain switch's settling, 7.9 us
+   to within 1% at slow, 5 uA, with the domain at 1.32 V against VDD at
+   1.08 V, against the 5 us budget of the plan, and it stands in
+   signoff/pending.
+
+2.38 Deselected load missed its 3% check at slow
+   The bench load follows its supply, 51.75 uA at 1.32 V against 50.00 uA
+   at 1.08 V. The deselected block is checked to 10%, since it only has to
+   show that it runs.
+
+2.39 Dual trim divided by zero
+   Once one domain's search had finished, its length repeated and the
+   slope's log ratio was zero. A finished domain takes no slope.
+
+2.40 First dual benches were twice their CPU budget
+   Six held cases, TEST raised with the supplies, a 64-cycle isolation
+   window and power read from 5 us took about twice the 900 CPU seconds
+   set for the four analog dual rows. They now hold three cases at 0.6 V
+   (the 0.1 V case read lower in all 12 runs), raise TEST at 2 us, read the
+   isolation over a 16-cycle window with a 5 uA aggressor, read power over
+   four periods from 3.8 us, and use the KLU solver, 23% faster on
+   dual_copy with the same figures to five digits. The four rows take
+   782 CPU seconds over the corners.
+
 3. Layout
 =========
 
