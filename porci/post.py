@@ -61,15 +61,18 @@ def expected_flag(window, iload):
     return int(nominal_code(window, iload) > LIMIT)
 
 
-def judge(code, flag, edges, expected, flag_wanted):
-    """Reasons a conversion failed: count, flag or conversion gain."""
+def judge(code, flag, edges, expected, flag_wanted, source="this corner's model fit"):
+    """Reasons a conversion failed: count, flag or conversion gain.
+
+    source names where the expected code came from.
+    """
     reasons = []
     if abs(code - edges) > 1:
         reasons.append("code %d against %d OSC edges" % (code, edges))
     if flag != flag_wanted:
         reasons.append("flag %d, expected %d" % (flag, flag_wanted))
     if abs(code - expected) > 2:
-        reasons.append("code %d against %.2f from this corner's model fit" % (code, expected))
+        reasons.append("code %d against %.2f from %s" % (code, expected, source))
     return reasons
 
 
