@@ -113,7 +113,9 @@ def conversion_checks(plot, events, conversions, transfer, limit=LIMIT):
     3% of its request, or no figure is given.
 
     plot holds the analog waveforms, and events the logic's clk, done, flag
-    and code (dclk, ddone, dflag, dc0 to dc9).
+    and code (dclk, ddone, dflag, dc0 to dc9). The deselected channel's
+    figure is its mean current into VRAMP over the window, which holds the
+    charge of its capacitance over part of a ramp as well as its leakage.
     """
     t = plot["time"]
     level = 0.5 * plot["v(vdd)"][-1]
@@ -154,7 +156,7 @@ def conversion_checks(plot, events, conversions, transfer, limit=LIMIT):
         # operating point
         iddq = window_average(t, plot["i(vload%d)" % conversion.domain], t_start, t_stop)
         icopy = window_average(t, plot["i(vmeter%d)" % conversion.domain], t_start, t_stop)
-        ileak = window_average(t, plot["i(vmeter%d)" % other], t_start, t_stop)
+        ideselected = window_average(t, plot["i(vmeter%d)" % other], t_start, t_stop)
         if abs(iddq / conversion.iload - 1) > LOAD_CHECK:
             raise PostError("%s: the load draws %.4g A against %g A" % (label, iddq, conversion.iload))
         if abs(icopy / iddq - 1) > COPY_CHECK:
@@ -193,7 +195,7 @@ def conversion_checks(plot, events, conversions, transfer, limit=LIMIT):
             "expected_%d" % number:      expected,
             "iddq_%d_ua" % number:       1e6 * iddq,
             "icopy_%d_ua" % number:      1e6 * icopy,
-            "other_%d_na" % number:      1e9 * ileak,
+            "deselected_%d_na" % number: 1e9 * ideselected,
             "settle_%d_cycles" % number: settle,
             "vdd2_open_%d_v" % number:   float(np.interp(t_start, t, plot["v(vdd2)"])),
             "vdd2_close_%d_v" % number:  float(np.interp(t_stop, t, plot["v(vdd2)"])),
