@@ -42,8 +42,8 @@ until the top is drawn.
 | Block | File | Contents | Layout |
 |---|---|---|---|
 | porci_header | netlist/porci_header.spice | MS, MC, MB (four units each), MK, test inverter | layout/porci_header.py, 494 um2 |
-| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor, input and mirror chopper switches | layout/porci_ota.py, 36,783 um2 |
-| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable | layout/porci_bias.py, 3,473 um2 |
+| porci_ota | netlist/porci_ota.spice | folded two-stage Miller OTA, NMOS input pair, 2.4 pF Miller capacitor, input and mirror chopper switches | layout/porci_ota.py, 37,017 um2 |
+| porci_bias | netlist/porci_bias.spice | beta-multiplier reference, start-up, enable, one switched OTA output per channel | layout/porci_bias.py, 5,234 um2 |
 | porci_osc | netlist/porci_osc.spice | 16 pF ramp, two-stage comparator, one-shot, stacked reset switch | layout/porci_osc.py, 33,176 um2 |
 | porci | netlist/porci.spice | analog top with estimated wire loads between blocks | schematic |
 | porci_conv | rtl/porci_conv.sv | Gray counter, windows, code, flag, done and the chop sequence | RTL |
@@ -202,7 +202,12 @@ The four analog blocks are drawn by `make layout` from the kit's PCells,
 and each picture below is made by the same script. The header holds MS and
 MC as four 2.5u/1u units each in one common-centroid row (ABBABAAB) between
 two dummies, MB beside them, MK below in its own well on VCOPY, and the test
-inverter at the end. The OTA holds its input pair in two rows that mirror
+inverter at the end. VMON and VCOPY are straps of Metal2 and Metal3 with
+their pins at the units' common centroid, so that the load or copy current
+and the OTA's input leave each pin in a star. The wire that the OTA's input
+shares with the load current is 0.24 ohm on VMON and 0.03 ohm on VCOPY
+(sheet solve of the drawing, design notes 3.9), a drop that no row sees,
+since extraction is capacitance only. The OTA holds its input pair in two rows that mirror
 each other, the mirror in half units across two rows, the fold cascodes
 ABBAAB, the fold resistors interleaved segment by segment, the nulling
 resistor and the Miller capacitor. Each chopper switch set fills a row of
