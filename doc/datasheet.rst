@@ -393,10 +393,10 @@ The table gives the figures of the whole run.
      - 57.9
      - power bench, four blocks extracted
    * - Logic, 8 MHz, OSC at 4.99 MHz
-     - 36.9
+     - 38.2
      - flow bench, routed layout with extracted parasitics
    * - Monitor (goal monitor_power_uw, at most 100)
-     - 94.8
+     - 96.1
      - sum of the two
 
 The bench power_split runs the power bench beside a copy of the analog top
@@ -435,7 +435,7 @@ gated clock's rate, so the logic's figure reads high (design notes 4.5 and
 4.8). The figure above is the stock reading.
 
 In off mode the macro draws the current of the off_current row over the
-monitored block's own, 0.029 uA at tt, 0.002 uA at slow and 1.75 uA at fast
+monitored block's own, 0.029 uA at tt, 0.002 uA at slow and 1.76 uA at fast
 (off bench of the whole run, ramp free, 60 kohm load).
 
 8. Chopped conversion
@@ -667,20 +667,30 @@ in the clean-clone CI run.
      - -0.2 to 0.2%
      - -0.022%, fast
    * - porci_ota
-     - 36,783
+     - 37,017
      - ota_gain, open-loop DC gain with MK's gate as load
      - at least 72 dB
-     - 78.1 dB, fast
+     - 78.2 dB, fast
+   * - porci_ota
+     -
+     - ota_leakage, off devices' current into X and into Y
+     - at most 1 nA
+     - 0.107 nA, fast
    * - porci_bias
-     - 3,473
-     - bias_current, IOTA into the OTA's bias diodes
+     - 5,234
+     - bias_current and bias_current_2, IOTA1 and IOTA2 into the OTAs' bias diodes
      - 1.2 to 3.7 uA
-     - 1.318 uA, slow, and 3.315 uA, fast
+     - 1.318 uA, slow, and 3.311 uA, fast
+   * - porci_bias
+     -
+     - bias_deselected, a deselected channel's IOTA
+     - at most 20 nA
+     - 2.14 nA, fast
    * - porci_bias
      -
      - bias_start, start-up after EN rises
      - at most 2 us
-     - 0.61 us, slow
+     - 0.78 us, slow
    * - porci_osc
      - 33,176
      - osc_dead_time, dead time of the transfer fit
@@ -715,17 +725,17 @@ extracted parasitics and a 5% derate. clk is timed at 10 MHz and OSC at
    * - Figure
      - Value
    * - Cells, of them sequential
-     - 478, 63
+     - 509, 74
    * - Cell area
-     - 6,697 um2
+     - 7,346 um2
    * - Die area
-     - 25,091 um2
+     - 29,077 um2
    * - Routing and antenna violations
      - 0
    * - Worst setup slack, slow (1.08 V, 125 C)
-     - 17.20 ns
+     - 17.60 ns
    * - Worst hold slack, fast (1.32 V, -40 C)
-     - 0.121 ns
+     - 0.112 ns
 
 11. Planted faults
 ==================
@@ -736,7 +746,7 @@ in its schematic and its drawing alike, a layout slip in its drawing alone,
 and the block is drawn again. The clean-clone CI run gives the figure that
 each one reached.
 
-The table lists the six faults.
+The table lists the eight faults.
 
 .. list-table::
    :header-rows: 1
@@ -748,7 +758,7 @@ The table lists the six faults.
    * - tests/faults/switch_refill_gate.patch
      - refill device of the reset switch's middle node gated by EN instead of ENB
      - copy_error
-     - 1.138 of limit, fast, 5 uA
+     - 1.140 of limit, fast, 5 uA
    * - tests/faults/ramp_unit_on_vss.patch
      - the top plate of one 2 pF ramp unit on the array's VSS bottom plate instead of VRAMP, which takes an eighth off the charge per period
      - osc_charge (porci_osc)
@@ -756,7 +766,7 @@ The table lists the six faults.
    * - tests/faults/chop_switch_phase.patch
      - the input switch that joins VMON to the G2 half in state 1 gated by the state-0 phase
      - chop_error
-     - 2.011 of limit, fast, 5 uA
+     - 2.003 of limit, fast, 5 uA
    * - tests/faults/header_copy_drain.patch
      - one copy unit of the drawn header strapped to VMON
      - copy_ratio (porci_header)
@@ -768,7 +778,15 @@ The table lists the six faults.
    * - tests/faults/conv_flag_at_limit.patch
      - flag on code >= limit instead of code > limit
      - logic_bench
-     - 12 checks failed
+     - 26 checks failed
+   * - tests/faults/conv_settle_short.patch
+     - settle phase ends without the synchroniser's two cycles, so the window opens 62 cycles after the select changed
+     - logic_bench
+     - 73 checks failed
+   * - tests/faults/select_well_charge.patch
+     - the select switch's MB in an n-well on CHARGE instead of VRAMP
+     - dual_leakage
+     - 372 nA, fast
 
 12. Dual variant
 ================
@@ -867,6 +885,88 @@ phase on the window counter comes before the window, as section 6 gives.
 The channel entering test mode settles within the startup row's limit,
 well inside the 6.4 us that the settle phase lasts at 10 MHz.
 
+12.4 Rows
+---------
+
+The table gives each dual row at each corner, from the last clean-clone
+run of ``.ci/run``, with the four drawn blocks extracted
+and the shifters and select cells from their schematics. dual_copy gives
+the worse of the other domain's three supply states, and both its columns
+are the selected domain's supply VDDk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - tt
+     - slow
+     - fast
+   * - dual_copy (of limit)
+     - 5 uA, VDDk 1.08 / 1.32 V
+     - 0.052 / 0.005
+     - 0.047 / 0.009
+     - 0.230 / 0.149
+   * - dual_copy (of limit)
+     - 50 uA, VDDk 1.08 / 1.32 V
+     - 0.029 / 0.013
+     - 0.026 / 0.010
+     - 0.095 / 0.078
+   * - dual_isolation (%)
+     - 5 / 50 uA
+     - 0.00003 / 0.00001
+     - 0.00008 / 0.00001
+     - 0.00019 / 0.00000
+   * - dual_function (conversions)
+     - three conversions
+     - 0
+     - 0
+     - 0
+   * - dual_ramp (conversions)
+     - VDD2 ramping
+     - 0
+     - 0
+     - 0
+   * - dual_leakage (nA)
+     - domain at 1.08, 1.32 and 0 V
+     -
+     -
+     - 2.80
+   * - select_drop (mV)
+     - 50 uA, VRAMP at VTH
+     - 19.3
+     - 39.1
+     - 11.1
+   * - select_leakage (nA)
+     - deselected
+     - 0.036
+     - 0.004
+     - 3.28
+   * - select_capacitance (fF)
+     - selected or deselected
+     - 54.1
+     - 37.5
+     - 77.7
+   * - shift_delay (ns)
+     - VDDk 1.08 / 1.32 V
+     - 1.07 / 0.89
+     - 1.30 / 1.08
+     - 0.84 / 0.70
+   * - shift_static (nA)
+     - VDDk 1.08 / 1.32 V
+     - 0.06 / 0.23
+     - 0.01 / 0.03
+     - 11.0 / 13.3
+
+12.5 Power
+----------
+
+With channel 1 selected at 50 uA, the dual draws 57.9 uW of analog power
+at tt, the copied and monitored currents excluded (dual_power). VDD takes
+40.9 uW, the selected domain 17.0 uW and the deselected one 0.01 uW (the
+same run). With the logic's 38.2 uW from the flow, the monitor comes to
+96.1 uW against the 100 uW goal.
+
 13. Open items
 ==============
 
@@ -885,7 +985,7 @@ not closed.
   attempts, with 4.61, 6.16 and 5.32 ns at tt, slow and fast against
   5.0 ns (design notes 3.6 and 3.8). The nonlinearity that the dead time
   serves is 0.47% at slow against the 1% limit.
-* The off-mode current at fast (1.75 uA) is held by its row, but the
+* The off-mode current at fast (1.76 uA) is held by its row, but the
   devices that draw it were not traced.
 * The block power split of section 7 comes from the bias and oscillator
   schematics and was not run again after they were drawn.

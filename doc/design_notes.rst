@@ -756,6 +756,19 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    dual_copy with the same figures to five digits. The four rows take
    782 CPU seconds over the corners.
 
+2.41 CI time with the dual rows
+   The dual's rows added about 2,900 CPU seconds, 782 for the four analog
+   rows and 630 to 760 a corner for the conversion bench, whose five runs
+   follow one another. Runs start in the order of the rows, the locked
+   ones first, so in the first clean-clone run the conversion bench,
+   declared last, would have started after the chop samples and ended the
+   run late, and that run was stopped. Its rows now lead the project's
+   own, and a clean-clone run of ``.ci/run`` at 986ac24 took 1773 s, with
+   porci's rows in 1530 s and its faults in 222 s, and ended green. The
+   savings of VTH rising with the supply (note 2.34) and the cost of the
+   conversion run's return to 1 ns (note 2.33) were not timed apart in a
+   whole run.
+
 3. Layout
 =========
 

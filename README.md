@@ -61,38 +61,39 @@ of the two states, and the whole circuit, which converts chopped.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| copy_error, copy error over (1% + 0.25 uA), ramp held at 0.1 and 0.6 V, CHOP low | at most 1 | 0.134 | fast, 5 uA | met |
-| copy_sigma, copy error sigma at 20 uA, 30 samples, CHOP low | at most 2% | 1.09% | tt | met |
+| copy_error, copy error over (1% + 0.25 uA), ramp held at 0.1 and 0.6 V, CHOP low | at most 1 | 0.137 | fast, 5 uA | met |
+| copy_sigma, copy error sigma at 20 uA, 30 samples, CHOP low | at most 2% | 1.38% | tt | met |
 | mode_change, monitored current change between modes | at most 0.5% | 0.0004% | fast, 5 uA | met |
 | header_drop, at -40 and 125 C | at most 150 mV | 108 mV | slow, 50 uA, 125 C | met |
 | settling, 20% step from 20 uA | at most 5 us | 2.42 us | slow | met |
 | phase_margin, at 5 and 50 uA, worse CHOP state | at least 55 deg | 67.3 deg | fast, 50 uA | met |
 | osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.47% | slow | met |
 | power, analog part | at most 100 uW | 57.9 uW | tt, 50 uA | met |
-| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.55 us | slow | met |
+| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.65 us | slow | met |
 | function, wrong code or flag, 64-cycle window, chopped | 0 | 0 | every corner and load | met |
 | function_tt, code against nominal gain, chopped | at most 3 LSB | 0.19 LSB | tt, 20 uA | met |
 | model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.12% | tt | met |
-| logic_bench, failed checks of the logic bench | 0 | 0 | 64 cases, both chop modes | met |
+| logic_bench, failed checks of the logic bench | 0 | 0 | 90 cases, both chop modes | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | met |
 | flow_violations, routing and antenna | 0 | 0 | | met |
-| setup_slack, slow and fast, 5% derate | at least 0 ns | 17.20 ns | slow | met |
-| hold_slack, slow and fast, 5% derate | at least 0 ns | 0.121 ns | fast | met |
-| logic_power, flow estimate at 8 MHz | none | 36.9 uW | tt | measured (stretch) |
+| setup_slack, slow and fast, 5% derate | at least 0 ns | 17.60 ns | slow | met |
+| hold_slack, slow and fast, 5% derate | at least 0 ns | 0.112 ns | fast | met |
+| logic_power, flow estimate at 8 MHz | none | 38.2 uW | tt | measured (stretch) |
 | copy_error_stretch, copy error at 50 uA | at most 0.3% | 0.032% | tt | met (stretch) |
 | settling_stretch | at most 2 us | 2.42 us | slow | missed (stretch) |
-| monitor_power_uw goal, power plus logic_power | at most 100 uW | 94.8 uW | tt | met |
+| monitor_power_uw goal, power plus logic_power | at most 100 uW | 96.1 uW | tt | met |
 
-The project holds five rows of its own in the same run, with limits of its
+The project holds five rows of its own on the single porci in the same run,
+beside the dual's of section 7, with limits of its
 own choosing.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| off_current, supply current in off mode over the load's | at most 3 uA | 1.75 uA | fast | met |
-| copy_running, copy error with the ramp running over whole periods, CHOP low | at most 1 | 0.122 | fast, 5 uA | met |
-| chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.112 | fast, 20 uA | met |
-| chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.340 | tt, 50 uA | met |
-| chop_sigma, chopped copy error sigma at 20 uA, 30 samples | at most 0.5% | 0.27% | tt | met |
+| off_current, supply current in off mode over the load's | at most 3 uA | 1.76 uA | fast | met |
+| copy_running, copy error with the ramp running over whole periods, CHOP low | at most 1 | 0.124 | fast, 5 uA | met |
+| chop_error, chopped copy error over one 0110 window, over (1% + 0.25 uA) | at most 1 | 0.114 | fast, 20 uA | met |
+| chop_yield, the same in each of 30 samples at 5, 20 and 50 uA | at most 1 | 0.358 | tt, 50 uA | met |
+| chop_sigma, chopped copy error sigma at 20 uA, 30 samples | at most 0.5% | 0.25% | tt | met |
 
 The drawn blocks have configurations of their own, which run the kit's DRC,
 signoff's LVS and their rows on the extracted block alone. All four pass
@@ -102,18 +103,22 @@ ends SIGNOFF OPEN, because its dead-time row is missed and listed.
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
 | signoff/porci_header.toml | copy_ratio, copy to sense ratio error at 5 uA, drains held equal | -0.2 to 0.2% | -0.022%, fast | met |
-| signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load, worse CHOP state | at least 72 dB | 78.1 dB, fast | met |
+| signoff/porci_ota.toml | ota_gain, open-loop DC gain with MK's gate as load, worse CHOP state | at least 72 dB | 78.2 dB, fast | met |
+| signoff/porci_ota.toml | ota_leakage, off devices' current into X and into Y, worse CHOP state | at most 1 nA | 0.107 nA, fast | met |
 | signoff/porci_bias.toml | bias_current, IOTA into the OTA's bias diodes | 1.2 to 3.7 uA | 1.32 uA, slow, and 3.31 uA, fast | met |
-| signoff/porci_bias.toml | bias_start, start-up after EN rises | at most 2 us | 0.61 us, slow | met |
+| signoff/porci_bias.toml | bias_current_2, the second channel's IOTA | 1.2 to 3.7 uA | 1.32 uA, slow, and 3.31 uA, fast | met |
+| signoff/porci_bias.toml | bias_deselected, a deselected channel's IOTA | at most 20 nA | 2.14 nA, fast | met |
+| signoff/porci_bias.toml | bias_start, start-up after EN rises | at most 2 us | 0.78 us, slow | met |
 | signoff/porci_osc.toml | osc_dead_time, dead time of the transfer fit | at most 5.0 ns | 6.16 ns, slow | missed, listed |
 | signoff/porci_osc.toml | osc_charge, charge per period from the transfer at 27.5 and 50 uA | 8.2 to 11.3 pC | 8.66 pC, fast | met |
 
 `signoff/pending`, which CI prints, lists the stretch settling row, lost
 when the Miller capacitor grew to keep the loop's margin with the drawn
 wiring (design notes 3.2), and the oscillator's dead-time row, missed after
-three recorded attempts (design notes 3.6 and 3.8). Six planted faults,
-three in circuits, two in the drawings of the header and the oscillator and
-one in the logic, are each caught by their row. The circuit slips in drawn
+three recorded attempts (design notes 3.6 and 3.8), with the open items of
+section 7. Eight planted faults, four in circuits, two in the drawings of
+the header and the oscillator and two in the logic, are each caught by
+their row. The circuit slips in drawn
 blocks sit in the schematic and the drawing alike, so the extracted block
 holds them. `make crossings` runs each block's shortest bench at the corner
 crossings on the extracted blocks and writes doc/crossings.rst, where no
@@ -160,8 +165,8 @@ make test
 
 Only a run whose last line is SIGNOFF PASS is signed off. The last
 clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
-20 minutes with all four blocks drawn, against the 30 minutes aimed at
-(design notes 2.31).
+29.6 minutes with all four blocks drawn and the dual's rows, against the
+30 minutes aimed at (design notes 2.41).
 
 ## 4. Conversion
 
@@ -234,3 +239,53 @@ under the kit's rule (`make rules`).
 ![Bias layout](doc/porci_bias_layout.png)
 
 ![Oscillator layout](doc/porci_osc_layout.png)
+
+## 7. Dual variant
+
+porci_dual reads two supply domains through one converter. Each domain
+keeps a sense channel beside its branch, on its own supply VDD1 or VDD2,
+and a select cell on VDD passes the channel's copied current to the shared
+ramp. The bias, the oscillator and the logic serve both. porci_conv selects
+a channel with test and sel, and waits 64 clk cycles after a change before
+the window opens.
+
+```
+ VDD1 ── porci_channel 1 ── VCHARGE1 ── porci_select 1 (VDD) ──┐
+          header, OTA, two shifters        TEST1               │
+ VDD2 ── porci_channel 2 ── VCHARGE2 ── porci_select 2 (VDD) ──┤
+          header, OTA, two shifters        TEST2               │
+                                                             VRAMP ── porci_osc ── OSC ── porci_conv
+          porci_bias (VDD) ── IOTA1, IOTA2, IOSC                                  test_out[1:0] ── TEST1, TEST2
+```
+
+The table gives the dual's rows, all of the project's own, from the same
+clean-clone run of `.ci/run` as section 2, with the four drawn blocks
+extracted and the shifters and select cells from their schematics. The
+selected domain's supply VDDk is taken at 1.08 and 1.32 V against each
+corner's VDD.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dual_function, wrong code or flag: domain 1 at 5 uA, domain 2 at 50 uA, domain 1 again, each start with its sel | 0 | 0 | every corner | met |
+| dual_ramp, wrong code or flag while VDD2 ramps up in 1 us and at the rate of a 1 ms ramp, domain 1 at 5 uA | 0 | 0 | every corner | met |
+| dual_copy, selected channel's copy error over (1% + 0.25 uA), other domain at 50 uA on 1.08, 1.32 and 0 V | at most 1 | 0.230 | fast, 5 uA, VDDk 1.08 V | met |
+| dual_leakage, deselected channel's current into VRAMP, its domain at 1.08, 1.32 and 0 V | at most 5 nA | 2.80 nA | fast | met |
+| dual_isolation, deselected domain's current change while the other channel converts | at most 0.5% | 0.0002% | fast, 5 uA | met |
+| dual_power, analog power with one channel selected | at most 100 uW | 57.9 uW | tt, 50 uA | met |
+| dual_monitor_power_uw goal, dual_power plus logic_power | at most 100 uW | 96.1 uW | tt | met |
+| shift_delay, level shifter delay, worse edge | at most 5 ns | 1.30 ns | slow, VDDk 1.08 V | met |
+| shift_static, level shifter supply current, either state | at most 20 nA | 13.3 nA | fast, VDDk 1.32 V | met |
+| shift_supply_down, header drop at 50 uA with VDD down | at most 150 mV | 92.6 mV | fast, VDDk 1.08 V | met |
+| select_drop, select switch drop at 50 uA, VRAMP at VTH | at most 50 mV | 39.1 mV | slow | met |
+| select_leakage, deselected select cell into VRAMP | at most 5 nA | 3.28 nA | fast | met |
+| select_capacitance, select cell's load on VRAMP | at most 100 fF | 77.7 fF | fast | met |
+
+The select cell departs from the plan's single PMOS with its well on VDD,
+which could not meet the drop and the leakage together (design notes 1.25
+and 1.26). Two items of the dual stand open in signoff/pending: the
+selected copy settles within 1% in 7.9 us at slow, 5 uA, with its domain
+at 1.32 V, against the plan's 5 us for a domain switch, and the
+oscillator's one-shot rings on entering test mode before its bias
+arrives. The clean-clone run took 29.6 minutes with the dual rows, against
+the 30 minutes aimed at, and the dual's conversion bench at slow is its
+longest single run (design notes 2.41).
