@@ -882,8 +882,12 @@ is off.
 A tester raises test, sets sel and raises start together. porci_conv takes
 them at the start, and when the selected domain changed, a 64-cycle settle
 phase on the window counter comes before the window, as section 6 gives.
-The channel entering test mode settles within the startup row's limit,
-well inside the 6.4 us that the settle phase lasts at 10 MHz.
+The settle phase lasts 6.4 us at 10 MHz. The channel entering test mode
+settles to within 1% in 7.9 us at slow, 5 uA, with its domain at 1.32 V
+against VDD at 1.08 V (dual copy bench waveform), longer than the plan's
+5 us for a domain switch, so at 10 MHz the first part of the window sees a
+copy still settling. dual_function holds every code there, and the item
+stands in signoff/pending.
 
 12.4 Rows
 ---------
