@@ -993,5 +993,10 @@ not closed.
   devices that draw it were not traced.
 * The block power split of section 7 comes from the bias and oscillator
   schematics and was not run again after they were drawn.
+* A dual channel entering test mode settles to within 1% in 7.9 us at
+  slow, 5 uA, against the plan's 5 us for a domain switch (section 12.3).
+* The shifters and select cells of the dual are not drawn, and the select
+  cell's wells on CHARGE and VRAMP carry no capacitance to the substrate in
+  any kit model.
 * The wiring between the blocks is schematic, with estimated wire loads,
   until the analog top is drawn.
