@@ -769,6 +769,33 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    conversion run's return to 1 ns (note 2.33) were not timed apart in a
    whole run.
 
+2.42 Dual fit refused a selected, unloaded channel
+   With no load, the selected channel's copy fell from 7.5 to 0.4 uA as the
+   loop shut MK off, so the fit's periods spread 3.5% and the fit refused
+   them. Both channels are now deselected during the oscillator fit on
+   porci_dual_core, and their select cells are metered and added to the
+   ramp current.
+
+2.43 Event clock stepped d_cosim backwards
+   When an analog step that landed on an edge of a d_osc clock was
+   rejected after Icarus had run to it, the co-simulation time went back,
+   and ngspice printed 'time reversal' from the Icarus shim ten times in
+   the tt function run. The dual bench's clk is a PULSE source through
+   100 ohm into the bridge, with no 20 fF load, whose 2 ps time constant
+   had cost about 17 time points an edge.
+
+2.44 Dual conversion stopped at a 5 ns step limit
+   At a comparator decision at 50 uA, 28.46 us into the slow function run,
+   Newton failed at every step size with a 5 ns limit, and a run that ended
+   at 28.4585 us passed that point, so the failure follows the step
+   sequence. The dual's conversion runs and fit take a 3 ns limit and the
+   KLU solver, which pass at every corner for about 10% more time points.
+
+2.45 Flag limit too close to the 50 uA code
+   The single porci's limit of 30 lies within 2 LSB of the 50 uA code
+   (31.9) in a 64-cycle window at 10 MHz, so the flag would flip on the
+   code's tolerance. The dual bench uses a limit of 16.
+
 3. Layout
 =========
 
