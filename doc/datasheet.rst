@@ -243,7 +243,9 @@ The copy bench holds VRAMP by a source at 0.1 V and at 0.6 V, with the
 oscillator attached and its switch off, and copy_error and copy_sigma take
 the worse of the two. The row copy_running takes MK's drain current over
 whole periods with the ramp running, so the reset kicks and the ramp's
-coupling count as well.
+coupling count as well. The startup row's figure is the time from power-up
+or TEST rising until the copy stays within 1% of its settled value at
+20 uA.
 
 The mode bench measures the monitored current in both modes on the same
 trimmed load. The bench load's current barely depends on VMON, so the
@@ -295,8 +297,12 @@ the nominal codes at 8 MHz.
 
 The 1024-cycle window is specified for a clk of 6 to 10 MHz, where 50 uA
 stays below the 1023 saturation at every corner. Clocks down to 1 MHz may
-use the 64-cycle window only. A shorted monitored block saturates the code
-at 1023 with the flag set and never aliases to a small code.
+use the 64-cycle window only. A shorted monitored block never aliases to a
+small code. The header limits its current, so its code saturates at 1023 only
+where the window holds more than 1023 of its periods, as in the logic bench's
+shorted case at 1 MHz. On the 64-cycle window at 8 MHz the code lies above
+the specified range but below 1023, and the flag is set for any limit within
+that range.
 
 ``make transfer`` converted 0 to 60 uA in 0.5 uA steps through the model at
 each corner's fit, on the 1024-cycle window at 6, 8 and 10 MHz and on the
@@ -340,7 +346,10 @@ window's cycle counter. The window then opens at edge k + 66, 64 cycles
 after the change, and done rises at edge k + N + 68. Code, flag and done
 are cleared at edge k + 2, the code stays 0 through the settle phase, and
 chop stays low. The settle phase lasts 6.4 us at 10 MHz and 64 us at 1 MHz,
-longer than the startup row's limit for a channel entering test mode.
+longer than the startup row's figure at 20 uA for a channel entering test
+mode. At 5 uA the copy settles later, and a dual channel entering test mode
+can still be settling when the window opens at 10 MHz. That is the open item
+dual-switch-settle of signoff/pending (section 12.3).
 
 The table gives the behaviour in the special cases.
 
@@ -366,10 +375,12 @@ The table gives the behaviour in the special cases.
    * - test or sel changed during a settle phase or a window
      - test_out holds until done and follows them at the third edge after it, and the next start settles
 
-After TEST rises, the bias starts and the copy settles within the startup
-row's figure above, so a conversion may start 10 us after TEST rises. The
-copy overshoots while the loop starts, as the plot below gives (startup
-bench of the whole run, tt, 20 uA).
+After TEST rises, the bias starts and, at 20 uA, the copy settles to 1%
+within the startup row's figure above. At 5 uA the copy loop is slowest,
+since its unity-gain frequency falls with the current, and the copy settles
+later. A conversion may start 10 us after TEST rises. The copy overshoots
+while the loop starts, as the plot below gives (startup bench of the whole
+run, tt, 20 uA).
 
 .. image:: plot_startup.png
 

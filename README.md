@@ -69,7 +69,7 @@ of the two states, and the whole circuit, which converts chopped.
 | phase_margin, at 5 and 50 uA, worse CHOP state | at least 55 deg | 67.3 deg | fast, 50 uA | met |
 | osc_nonlinearity, end-point fit, 5 to 50 uA | at most 1% | 0.47% | slow | met |
 | power, analog part | at most 100 uW | 57.9 uW | tt, 50 uA | met |
-| startup, after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.65 us | slow | met |
+| startup, copy within 1% at 20 uA after power-up (1 us and 1 ms ramps) or entering test mode | at most 5 us | 3.65 us | slow | met |
 | function, wrong code or flag, 64-cycle window, chopped | 0 | 0 | every corner and load | met |
 | function_tt, code against nominal gain, chopped | at most 3 LSB | 0.19 LSB | tt, 20 uA | met |
 | model_agreement, model against transistors at 5, 20 and 50 uA | at most 2% | 0.12% | tt | met |
