@@ -377,8 +377,8 @@ The table gives the behaviour in the special cases.
 
 After TEST rises, the bias starts and, at 20 uA, the copy settles to 1%
 within the startup row's figure above. At 5 uA the copy loop is slowest,
-since its unity-gain frequency falls with the current, and the copy settles
-later. A conversion may start 10 us after TEST rises. The copy overshoots
+since its unity-gain frequency falls with the current (loop bench), and the
+copy settles later. A conversion may start 10 us after TEST rises. The copy overshoots
 while the loop starts, as the plot below gives (startup bench of the whole
 run, tt, 20 uA).
 
