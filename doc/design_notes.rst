@@ -796,6 +796,16 @@ only), as notes 1.5, 1.7 and 3.2 say where it matters.
    (31.9) in a 64-cycle window at 10 MHz, so the flag would flip on the
    code's tolerance. The dual bench uses a limit of 16.
 
+2.46 Clean-clone CI over 30 minutes again
+   Two clean-clone runs of ``.ci/run`` on eight cores with an empty HOME,
+   at 74693fa and f6b3c8a, took 2044 s and 1948 s, with porci's rows in
+   1760 s and 1708 s. Both commits change documents only, so the circuits
+   and benches are those of the 1773 s run in note 2.41, and the spread is
+   between runs of the same work. Its cause was not traced. The cut stays
+   CPU, since porci's runs fill the eight cores for most of the run, for
+   example by splitting the dual conversion bench's function and ramp runs
+   into two benches. It was not made.
+
 3. Layout
 =========
 

@@ -165,8 +165,10 @@ make test
 
 Only a run whose last line is SIGNOFF PASS is signed off. The last
 clean-clone run of `.ci/run`, with an empty HOME on eight cores, took
-29.6 minutes with all four blocks drawn and the dual's rows, against the
-30 minutes aimed at (design notes 2.41).
+32.5 minutes with all four blocks drawn and the dual's rows, over the
+30 minutes aimed at. An earlier run of the same circuits and benches took
+29.6 minutes (design notes 2.41 and 2.46), and signoff/pending lists the
+CI time.
 
 ## 4. Conversion
 
@@ -286,6 +288,5 @@ and 1.26). Two items of the dual stand open in signoff/pending: the
 selected copy settles within 1% in 7.9 us at slow, 5 uA, with its domain
 at 1.32 V, against the plan's 5 us for a domain switch, and the
 oscillator's one-shot rings on entering test mode before its bias
-arrives. The clean-clone run took 29.6 minutes with the dual rows, against
-the 30 minutes aimed at, and the dual's conversion bench at slow is its
-longest single run (design notes 2.41).
+arrives. The dual's conversion bench at slow is the longest single run of
+CI (design notes 2.41).
